@@ -16,7 +16,7 @@ RTL      := rtl/wc_seq.sv
 COSIM    := rtl/wc_seq_cosim.sv
 SEQ_TB   := tests/rtl/tb_wc_seq.sv
 
-.PHONY: all rtl seq-test clean venv run test pytest signoff review-runs
+.PHONY: all rtl seq-test clean venv run test pytest signoff review-runs sens
 .DEFAULT_GOAL := all
 
 all: rtl
@@ -88,6 +88,23 @@ doc/runs/r9_noforce.txt: rtl venv
 # R11 and R6: the signs of the switching points at tt (sw_st_mv > 0 > sw_tf_mv) and one sw run's CPU time
 doc/runs/r11_sign.txt: rtl venv
 	$(REC) $@ $(SIM) sw --corner tt --samples 0 --at vdd=1.8 --at temp=25
+
+# --- sensitivity tables: each core transistor group's threshold shifted alone (bench sens), with the sigma
+# --- of a 30-sample sw run beside the root sum; tt, 1.62 V, 25 C. The first cut's table runs today's
+# --- benches on the cells of commit $(FIRST_CUT) in a copy under build/first_cut.
+FIRST_CUT := ae7555a
+SENS_RUN = $(REC) $(CURDIR)/$@ sh -c 'signoff sim signoff/weighcorner.toml sens --corner tt --samples 0 \
+             --at vdd=1.62 --at temp=25; signoff sim signoff/weighcorner.toml sw --corner tt --samples 30 \
+             --at vdd=1.62 --at temp=25'
+sens: doc/runs/sens.txt doc/runs/sens_first_cut.txt
+doc/runs/sens.txt: rtl venv
+	$(SENS_RUN)
+doc/runs/sens_first_cut.txt: rtl venv
+	rm -rf build/first_cut && mkdir -p build/first_cut
+	git archive HEAD | tar -x -C build/first_cut
+	git archive $(FIRST_CUT) cells | tar -x -C build/first_cut
+	ln -s $(CURDIR)/.venv build/first_cut/.venv
+	cd build/first_cut && $(SENS_RUN)
 
 clean:
 	rm -f $(BUILD)/wc_seq.vvp $(BUILD)/tb_wc_seq.vvp
