@@ -94,8 +94,8 @@ doc/runs/r11_sign.txt: rtl venv
 # --- benches on the cells of commit $(FIRST_CUT) in a copy under build/first_cut.
 FIRST_CUT := ae7555a
 SENS_RUN = $(REC) $(CURDIR)/$@ sh -c 'signoff sim signoff/weighcorner.toml sens --corner tt --samples 0 \
-             --at vdd=1.62 --at temp=25; signoff sim signoff/weighcorner.toml sw --corner tt --samples 30 \
-             --at vdd=1.62 --at temp=25'
+             --at vdd=1.62 --at temp=25; cat build/signoff/weighcorner.sim.sens/spec/sens/*/command.log; \
+             signoff sim signoff/weighcorner.toml sw --corner tt --samples 30 --at vdd=1.62 --at temp=25'
 sens: doc/runs/sens.txt doc/runs/sens_first_cut.txt
 doc/runs/sens.txt: rtl venv
 	$(SENS_RUN)
