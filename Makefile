@@ -4,6 +4,7 @@
 #   make run          set-up, then the whole monitor at tt (1.8 V, 25 C) reads its code (signoff sim, bench code)
 #   make test         set-up, then the tests: pytest, the sequencer's bench, and `signoff run` whole on each
 #                     configuration in signoff/ (the last line of each is signoff's verdict)
+#   make geomcheck    every MOS geometry of cells/ through the kit's model check in tt ss ff sf fs (-40, 25, 125 C)
 #   make venv         the Python packages the project imports, in .venv (requirements.txt)
 #   make clean        remove what these targets build
 
@@ -16,7 +17,7 @@ RTL      := rtl/wc_seq.sv
 COSIM    := rtl/wc_seq_cosim.sv
 SEQ_TB   := tests/rtl/tb_wc_seq.sv
 
-.PHONY: all rtl seq-test clean venv run test pytest signoff review-runs
+.PHONY: all rtl seq-test clean venv run test pytest signoff review-runs geomcheck
 .DEFAULT_GOAL := all
 
 all: rtl
@@ -53,6 +54,9 @@ run: rtl venv
 
 pytest: venv
 	$(PY) -m pytest -q tests
+
+geomcheck: venv
+	$(PY) tools/geomcheck.py
 
 signoff: rtl venv
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done

@@ -16,14 +16,17 @@
 .subckt wc_schmitt IN OUT PD VDDA VSSA
 * header, gate PD: L 1 for low off-leakage at 125 C; W minimum, it carries under 1 uA
 XMPS P PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* main load, gates at VSSA, always on outside power-down: six W 0.42 L 20 in series (L 120 in all) give
-* about 0.05 to 0.16 uA, so IN = upper point costs almost nothing and VT- sits in weak inversion of MN1+MN2
-XMPL1A L1 VSSA P VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPL1B L2 VSSA L1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPL1C L3 VSSA L2 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPL1D L4 VSSA L3 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPL1E L5 VSSA L4 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPL1F A VSSA L5 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* main load, gates at VSSA, always on outside power-down: eight W 0.42 L 15 in series (L 120 in all) give
+* about 0.05 to 0.16 uA, so IN = upper point costs almost nothing and VT- sits in weak inversion of MN1+MN2;
+* L 15, since pfet_01v8 W 0.42 L 20 fails the model check in the kit's ss section (Pclm < 0)
+XMPL1A L1 VSSA P VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPL1B L2 VSSA L1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPL1C L3 VSSA L2 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPL1D L4 VSSA L3 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPL1E L5 VSSA L4 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPL1F L6 VSSA L5 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPL1G L7 VSSA L6 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPL1H A VSSA L7 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * extra load while OUT is low: L 16 + L 16 in series (3.75 x the main load); sets VT+ near the nfet
 * threshold (about 0.7 uA/square on MN1); a shorter one lifts VT+ past 0.75 V at slow N, 1.98 V, -40 C
 XMPL2 K VSSA P VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
