@@ -4,6 +4,7 @@
 * current at the end of each range's wait; pd_na is the mean current over the last 2 us of power-down.
 * Only the macro's supply is measured: the drivers run from their own supply.
 .include cells/wc_analog.spice
+.include benches/wc_drivers.spice
 VDDA vdda 0 {vdd}
 VDRV vdrv 0 {vdd}
 VSSA vssa 0 0
@@ -11,14 +12,7 @@ VPD pd_s 0 PWL(0 {vdd} 0.1u {vdd} 0.101u 0 20.7u 0 20.701u {vdd})
 VHOLD hold_s 0 PWL(0 {vdd} 2.1u {vdd} 2.101u 0 20.7u 0 20.701u {vdd})
 VFORCE force_s 0 PWL(0 0 2.12u 0 2.121u {vdd} 2.62u {vdd} 2.621u 0 11.64u 0 11.641u {vdd} 12.14u {vdd} 12.141u 0)
 VRANGE range_s 0 PWL(0 0 11.12u 0 11.121u {vdd} 20.7u {vdd} 20.701u 0)
-RPD pd_s pd_r 1k
-RHOLD hold_s hold_r 1k
-RFORCE force_s force_r 1k
-RRANGE range_s range_r 1k
-XBPD pd_r vssa vssa vdrv vdrv pd_a sky130_fd_sc_hd__buf_2
-XBHOLD hold_r vssa vssa vdrv vdrv hold_a sky130_fd_sc_hd__buf_2
-XBFORCE force_r vssa vssa vdrv vdrv force_a sky130_fd_sc_hd__buf_2
-XBRANGE range_r vssa vssa vdrv vdrv range_a sky130_fd_sc_hd__buf_2
+XDRV pd_s hold_s force_s range_s pd_a hold_a force_a range_a vdrv vssa wc_drivers
 XDUT out pd_a hold_a force_a range_a vdda vssa wc_analog
 XLOAD out vssa vssa vdrv vdrv outb sky130_fd_sc_hd__inv_1
 .control

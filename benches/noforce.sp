@@ -3,6 +3,7 @@
 * (1 ns edges). VOUT must stay near 0 and OUT must never rise: prints out_peak_pct (peak OUT over VDDA,
 * %, worst case), vout_peak_mv (peak VOUT after HOLD falls, worst case) and vout_end_mv (VOUT at the end).
 .include cells/wc_analog.spice
+.include benches/wc_drivers.spice
 .param wc_range=0 wc_thold=2.1u
 VDDA vdda 0 {vdd}
 VSSA vssa 0 0
@@ -10,14 +11,7 @@ VPD pd_s 0 PWL(0 {vdd} 0.1u {vdd} 0.101u 0)
 VHOLD hold_s 0 PWL(0 {vdd} {wc_thold} {vdd} {wc_thold+1n} 0)
 VFORCE force_s 0 0
 VRANGE range_s 0 {wc_range*vdd}
-RPD pd_s pd_r 1k
-RHOLD hold_s hold_r 1k
-RFORCE force_s force_r 1k
-RRANGE range_s range_r 1k
-XBPD pd_r vssa vssa vdda vdda pd_a sky130_fd_sc_hd__buf_2
-XBHOLD hold_r vssa vssa vdda vdda hold_a sky130_fd_sc_hd__buf_2
-XBFORCE force_r vssa vssa vdda vdda force_a sky130_fd_sc_hd__buf_2
-XBRANGE range_r vssa vssa vdda vdda range_a sky130_fd_sc_hd__buf_2
+XDRV pd_s hold_s force_s range_s pd_a hold_a force_a range_a vdda vssa wc_drivers
 XDUT out pd_a hold_a force_a range_a vdda vssa wc_analog
 XLOAD out vssa vssa vdda vdda outb sky130_fd_sc_hd__inv_1
 VREF vref 0 {vdd}

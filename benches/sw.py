@@ -1,14 +1,17 @@
 """sw bench (command): the switching point of each range on the kit's NMOS process knob, at this
 corner and mismatch sample, and its signed distance to the corner.
 
-One ngspice session runs, for each range (TF: RANGE = 0, then ST: RANGE = 1), a bisection on the kit's
-knob sw_vth0_sky130_fd_pr__nfet_01v8_mc (alterparam and reset; signoff's header fixes the mismatch
-sample's seed, so every point is the same die). Each point does what the sequencer does: the macro
-powers up with HOLD high for T_PU, FORCE is high for T_F, then OUT is read at T_W and at T_W + T_S
-after release. A point counts as reading right only when both samples agree with the corner's
-expected bit, so the search decides as the sequencer does. M1's delvto is stored at every point and must
-lie on one line in the knob: the bench fails if the mismatch sample changed between points. The points go to one raw file a range;
-weighcorner.swpoint finds the step. Prints sw_st_mv, sw_tf_mv, dist_st_mv, dist_tf_mv and cpu_s.
+One ngspice session runs, for each range, a bisection on the kit's knob sw_vth0_sky130_fd_pr__nfet_01v8_mc
+(alterparam and reset; signoff's header fixes the mismatch sample's seed, so every point is the same die).
+Each point is one transient of the measurement as the sequencer runs it (wcdeck.Sequence, from the counts
+of rtl/wc_seq.sv): power-down at the operating point, PD falls, HOLD falls T_PU later, then range TF's try
+(force for T_F, release, OUT sampled T_W and T_W + T_S after the release through the sequencer's
+synchroniser); a point of range ST runs range TF's try first, as the sequencer does, then range ST's. A
+point reads right only when both samples agree with the corner's expected bit, so the search decides as the
+sequencer does. The same-die check reads delvto of a probe nfet of the bench's own, outside the DUT and last
+in the deck (so it takes no draw from the DUT), at every point: it must lie on one line in the knob, or the
+mismatch sample changed between points. The points go to one raw file a range; weighcorner.swpoint finds
+the step. Prints sw_st_mv, sw_tf_mv, dist_st_mv, dist_tf_mv and cpu_s.
 """
 import os
 import subprocess
@@ -18,133 +21,138 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import wcdeck  # noqa: E402
 
-# The sequencer's counts at 50 MHz (rtl/wc_seq.sv defaults): T_PU 2 us, T_F 0.5 us, T_W 8 us, T_S 0.5 us.
-T_PU, T_F, T_W, T_S = 2.0e-6, 0.5e-6, 8.0e-6, 0.5e-6
-# WC_WAIT_FACTOR (default 1) scales T_W for the design-review run that doubles the decision time (R5);
-# sign-off runs leave it unset.
-T_W *= float(os.environ.get("WC_WAIT_FACTOR", "1"))
+# WC_WAIT_FACTOR (default 1) scales the sequencer's T_W for the design-review run that doubles the decision
+# time (R5); sign-off runs leave it unset.
+WAIT_FACTOR = float(os.environ.get("WC_WAIT_FACTOR", "1"))
 SPAN_MV = 48.0      # the search spans -48 to +48 mV of the knob: ss and ff sit at +-15 mV, and a die of the
                     # far corner of a range reads right up to about 35 mV past it (ff in range ST)
 HALVINGS = 10       # 96 mV / 2^10 = 0.094 mV bracket
 RESOLUTION_MV = 0.2
+TSTEP = 50e-9       # transient step
+PROBE = "XSWPROBE swprobe swprobe 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+PROBE_DELVTO = "@m.xswprobe.msky130_fd_pr__nfet_01v8[delvto]"
+PROBE_SLOPE = (1.8e-3, 2.6e-3)   # V per knob mV: the kit's geometry factor of W 0.42 L 0.5 is about 2.2
+RANGE_NAMES = {0: "tf", 1: "st"}
 
 
-def stimulus(c, title, range_value):
-    """The deck up to .control: header, cells, the macro with its drivers, and the sequencer's timing for
-    one try (PD low, HOLD high for T_PU, FORCE high for T_F); RANGE is held at range_value (a number or
-    a {parameter} expression)."""
-    vdd = c["vdd"]
-    edge = 1e-9
-    t_rel = T_PU + T_F
+def sequence():
+    counts = wcdeck.seq_counts()
+    counts["T_W"] = int(round(counts["T_W"] * WAIT_FACTOR))
+    seq = wcdeck.Sequence(counts=counts)
+    if sorted(tr["range"] for tr in seq.tries) != [0, 1]:
+        raise wcdeck.BenchError(f"the sequencer's ranges are {seq.counts['ranges']}, not one each of TF (0) and ST (1)")
+    return seq
+
+
+def stimulus(c, title, seq):
+    """The deck up to .control: header, cells, the macro with its drivers, and the sequencer's sources for
+    the whole measurement (a point of range TF stops after TF's try)."""
     return f"""* {title}
 .include {c['header']}
 .include {c['netlist']}
 .include {wcdeck.std_cells(c['dir'])}
 {wcdeck.macro()}
-{wcdeck.drivers(vdd)}
-VPD pd_s 0 0
-VHOLD hold_s 0 PWL(0 {vdd} {T_PU} {vdd} {T_PU + edge} 0)
-VFORCE force_s 0 PWL(0 0 {T_PU + 20e-9} 0 {T_PU + 20e-9 + edge} {vdd} {t_rel} {vdd} {t_rel + edge} 0)
-VRANGE range_s 0 {range_value}
+{wcdeck.drivers(c['vdd'])}
+{seq.sources(c['vdd'])}"""
+
+
+def search_block(c, rng, tr):
+    """The bisection of one range (control lines): both ends, then HALVINGS halvings."""
+    name = RANGE_NAMES[rng]
+    right = c["exp_st"] if rng == 1 else c["exp_tf"]
+    t_end = tr["t_s2"] + 2 * wcdeck.CLK
+    return f"""* range {name.upper()} (RANGE = {rng}): the transient runs the sequencer's tries up to this range's
+setplot const
+let sw_right = {right}
+let sw_k = vector(sw_nmax) * 0
+let sw_s1 = vector(sw_nmax) * 0
+let sw_s2 = vector(sw_nmax) * 0
+let sw_d = vector(sw_nmax) * 0
+let sw_n = 0
+let sw_lo = -{SPAN_MV}
+let sw_hi = {SPAN_MV}
+let sw_i = 0
+while sw_i lt {HALVINGS + 2}
+  let sw_x = (sw_lo + sw_hi) / 2
+  if sw_i eq 0
+    let sw_x = sw_lo
+  end
+  if sw_i eq 1
+    let sw_x = sw_hi
+  end
+  let sw_xv = sw_x / 1000
+  set sw_kstr = "$&sw_xv"
+  alterparam sw_vth0_sky130_fd_pr__nfet_01v8_mc = $sw_kstr
+  reset
+  tran {TSTEP:.6g} {t_end:.9g}
+  meas tran sw_a find v(out) at={tr['t_out1']:.9g}
+  meas tran sw_b find v(out) at={tr['t_out2']:.9g}
+  let sw_k[sw_n] = $sw_kstr * 1000
+  let sw_s1[sw_n] = sw_a
+  let sw_s2[sw_n] = sw_b
+  let sw_d[sw_n] = {PROBE_DELVTO}
+  let sw_n = sw_n + 1
+  if sw_right eq 1
+    let sw_ok = (sw_a gt sw_thr) and (sw_b gt sw_thr)
+  else
+    let sw_ok = (sw_a lt sw_thr) and (sw_b lt sw_thr)
+  end
+  if sw_i gt 1
+    if sw_ok eq sw_right
+      let sw_hi = sw_x
+    else
+      let sw_lo = sw_x
+    end
+  end
+  let sw_i = sw_i + 1
+end
+setplot new
+let knob_mv = const.sw_k[0,const.sw_n-1]
+let s1 = const.sw_s1[0,const.sw_n-1]
+let s2 = const.sw_s2[0,const.sw_n-1]
+let probe_delvto = const.sw_d[0,const.sw_n-1]
+write sw_{name}.raw knob_mv s1 s2 probe_delvto
 """
 
 
 def deck(c):
-    vdd = c["vdd"]
-    t_rel = T_PU + T_F
-    t1, t2 = t_rel + T_W, t_rel + T_W + T_S
+    seq = sequence()
     title = f"sw: switching point search at {c['vdd']} V, {c['temp']} C (generated by benches/sw.py)"
-    return stimulus(c, title, f"{{wc_range*{vdd}}}") + f""".param wc_range=0
+    body = stimulus(c, title, seq) + f"""* same-die probe: the bench's own nfet, last in the deck so that the DUT's draws do not move
+{PROBE}
 .control
-save out xdut.vout
+save out
 setplot const
 let sw_nmax = 64
-let sw_thr = {vdd / 2}
-let sw_exp_st = {c['exp_st']}
-let sw_exp_tf = {c['exp_tf']}
-foreach sw_rng 0 1
-  setplot const
-  if $sw_rng eq 1
-    alterparam wc_range = 1
-    let sw_right = sw_exp_st
-    set sw_file = sw_st.raw
-  else
-    alterparam wc_range = 0
-    let sw_right = sw_exp_tf
-    set sw_file = sw_tf.raw
-  end
-  let sw_k = vector(sw_nmax) * 0
-  let sw_s1 = vector(sw_nmax) * 0
-  let sw_s2 = vector(sw_nmax) * 0
-  let sw_d = vector(sw_nmax) * 0
-  let sw_n = 0
-  let sw_lo = -{SPAN_MV}
-  let sw_hi = {SPAN_MV}
-  let sw_i = 0
-  while sw_i lt {HALVINGS + 2}
-    let sw_x = (sw_lo + sw_hi) / 2
-    if sw_i eq 0
-      let sw_x = sw_lo
-    end
-    if sw_i eq 1
-      let sw_x = sw_hi
-    end
-    let sw_xv = sw_x / 1000
-    set sw_kstr = "$&sw_xv"
-    alterparam sw_vth0_sky130_fd_pr__nfet_01v8_mc = $sw_kstr
-    reset
-    tran 50n {t2 + 20e-9}
-    meas tran sw_a find v(out) at={t1}
-    meas tran sw_b find v(out) at={t2}
-    let sw_k[sw_n] = $sw_kstr * 1000
-    let sw_s1[sw_n] = sw_a
-    let sw_s2[sw_n] = sw_b
-    let sw_d[sw_n] = @m.xdut.xcore.xsense.xm1.msky130_fd_pr__nfet_01v8[delvto]
-    let sw_n = sw_n + 1
-    if sw_right eq 1
-      let sw_ok = (sw_a gt sw_thr) and (sw_b gt sw_thr)
-    else
-      let sw_ok = (sw_a lt sw_thr) and (sw_b lt sw_thr)
-    end
-    if sw_i gt 1
-      if sw_ok eq sw_right
-        let sw_hi = sw_x
-      else
-        let sw_lo = sw_x
-      end
-    end
-    let sw_i = sw_i + 1
-  end
-  setplot new
-  let knob_mv = const.sw_k[0,const.sw_n-1]
-  let s1 = const.sw_s1[0,const.sw_n-1]
-  let s2 = const.sw_s2[0,const.sw_n-1]
-  let m1_delvto = const.sw_d[0,const.sw_n-1]
-  write $sw_file knob_mv s1 s2 m1_delvto
-end
-.endc
-.end
+let sw_thr = {c['vdd'] / 2}
 """
+    for tr in seq.tries:
+        body += search_block(c, tr["range"], tr)
+    return body + ".endc\n.end\n"
 
 
 def check_same_die(raw_path):
-    """Every point must be the same die: M1's delvto is the corner's and the mismatch draw's shift plus the
-    knob times M1's geometry factor, so it must lie on one straight line in the knob. A new draw at a
-    point (a reset without a fixed seed) leaves a residual of the order of the mismatch sigma (mV)."""
+    """Every point must be the same die: the probe's delvto is the corner's and the mismatch draw's shift
+    plus the knob times the probe's geometry factor, so it must lie on one straight line in the knob. A new
+    draw at a point (a reset without a fixed seed) leaves a residual of the order of the probe's mismatch
+    sigma (16 mV at W 0.42 L 0.5)."""
     import numpy as np
     from spicelib import RawRead
     try:
         raw = RawRead(str(raw_path), dialect="ngspice", verbose=False)
         knob = np.asarray(raw.get_wave("knob_mv"), dtype=float)
-        delvto = np.asarray(raw.get_wave("m1_delvto"), dtype=float)
+        delvto = np.asarray(raw.get_wave("probe_delvto"), dtype=float)
     except Exception as e:  # spicelib's own errors: a missing file or vector, a garbled file
-        raise wcdeck.BenchError(f"{raw_path.name}: cannot read knob_mv and m1_delvto ({type(e).__name__}: {e})")
+        raise wcdeck.BenchError(f"{raw_path.name}: cannot read knob_mv and probe_delvto ({type(e).__name__}: {e})")
     if len(knob) < 3 or len(knob) != len(delvto):
         raise wcdeck.BenchError(f"{raw_path.name}: too few points to check the mismatch sample")
     fit = np.polyfit(knob, delvto, 1)
+    if not PROBE_SLOPE[0] < fit[0] < PROBE_SLOPE[1]:
+        raise wcdeck.BenchError(f"{raw_path.name}: the probe's delvto moves {fit[0] * 1e3:.3f} mV per knob mV, not its "
+                                "geometry factor (about 2.2): the knob did not reach the die")
     residual = float(np.max(np.abs(np.polyval(fit, knob) - delvto)))
     if residual > 1e-6:
-        raise wcdeck.BenchError(f"{raw_path.name}: M1's delvto is off a line in the knob by {residual * 1e6:.1f} uV: "
+        raise wcdeck.BenchError(f"{raw_path.name}: the probe's delvto is off a line in the knob by {residual * 1e6:.1f} uV: "
                                 "the mismatch sample changed between points")
     return residual
 

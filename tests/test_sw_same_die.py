@@ -1,7 +1,8 @@
-"""Tests of the sw bench's same-die check (benches/sw.py, check_same_die): M1's delvto must lie on one line
-in the knob at every point of a search. Inputs are raw files that ngspice writes here from typed-in values
-(tests/cases/make_cases.py's writer): a line passes; a 0.5 mV jump at one point (a new mismatch draw, the
-size of the loop devices' sigma) fails; a 2 uV jump fails; too few points fail; a missing vector fails."""
+"""Tests of the sw bench's same-die check (benches/sw.py, check_same_die): the delvto of the bench's own probe
+nfet must lie on one line in the knob at every point of a search, with the probe's geometry factor as its
+slope. Inputs are raw files that ngspice writes here from typed-in values (tests/cases/make_cases.py's
+writer): a line passes; a 0.5 mV jump at one point (a new mismatch draw) fails; a 2 uV jump fails; a probe
+that does not follow the knob, or follows half of it, fails; too few points fail; a missing vector fails."""
 import sys
 from pathlib import Path
 
@@ -16,7 +17,7 @@ import sw  # noqa: E402
 import wcdeck  # noqa: E402
 
 KNOB = [-32.0, 32.0, 0.0, 16.0, 8.0, 4.0, 6.0, 7.0]
-G = 1.03e-3            # delvto per mV of knob (a geometry factor of 1.03)
+G = 2.19e-3            # delvto per mV of knob (the probe's geometry factor, W 0.42 L 0.5)
 BASE = -4.1e-4         # the corner's and the mismatch draw's shift at knob 0
 
 
@@ -27,8 +28,8 @@ def write(folder, name, knob, delvto, with_delvto=True):
              f"compose s2 values {make_cases._values([0.0] * len(knob))}"]
     vectors = "knob_mv s1 s2"
     if with_delvto:
-        lines.append(f"compose m1_delvto values {make_cases._values(delvto)}")
-        vectors += " m1_delvto"
+        lines.append(f"compose probe_delvto values {make_cases._values(delvto)}")
+        vectors += " probe_delvto"
     lines += [f"write {name} {vectors}", ".endc", ".end"]
     make_cases.run_ngspice(folder, name.replace(".raw", ".sp"), "\n".join(lines) + "\n")
     return folder / name
@@ -45,6 +46,13 @@ def test_new_draw_fails(tmp_path, jump):
     delvto[5] += jump
     raw = write(tmp_path, "jump.raw", KNOB, delvto)
     with pytest.raises(wcdeck.BenchError, match="mismatch sample changed"):
+        sw.check_same_die(raw)
+
+
+@pytest.mark.parametrize("slope", [0.0, G / 2, -G])
+def test_probe_off_the_knob_fails(tmp_path, slope):
+    raw = write(tmp_path, "flat.raw", KNOB, [BASE + slope * k for k in KNOB])
+    with pytest.raises(wcdeck.BenchError, match="did not reach the die"):
         sw.check_same_die(raw)
 
 
