@@ -107,12 +107,15 @@ def _evaluate(c, tag):
 """
 
 
-def eval_block(c, tag, rng, knob_mv):
-    return f"""* hump {tag}: range {rng}, knob {knob_mv:.4f} mV
+def eval_block(c, tag, rng, knob):
+    """The hump at one knob value: a number in mV or an expression of const vectors (such as
+    "(hs_k0 + hs_k1) / 2")."""
+    knob = f"{knob:.6f}" if isinstance(knob, (int, float)) else knob
+    return f"""* hump {tag}: range {rng}, knob {knob} mV
 alterparam wc_range = {rng}
 let hs_t = 0
 let hs_n = 0
-let hs_x = {knob_mv:.6f}
+let hs_x = {knob}
 {_evaluate(c, tag)}echo "HUMP {tag} $&hs_x $&hs_h $&hs_n"
 """
 
