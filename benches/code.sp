@@ -1,21 +1,25 @@
 * code: the whole monitor reads its code. wc_analog (every block as transistors) with the sequencer
 * wc_seq running in ngspice's d_cosim (Icarus, build/wc_seq.vvp from `make rtl`). Clock, reset and start
-* come from sources behind a 1 kOhm source impedance through kit standard-cell buffers (real edges); the
+* come from sources behind a 1 kOhm source impedance through kit standard cells (real edges); the
 * sequencer's pd, hold, force and range reach the macro through kit buffers; OUT loads a kit inverter
 * input, whose output the sequencer samples through its own two-flop synchroniser.
+* The clock source is a 50 MHz sine into a kit inverter, which gives the sequencer real edges: a PULSE
+* source's four corners a cycle each restart the time step, and a buf_2's two fast stages cost many
+* iterations; the clock path took 85 % of this bench's CPU (46 s a run at tt, 1.8 V, schematic, 18 s now).
 * Prints: ok (1 when valid and both bits equal the corner's exp_st and exp_tf), code, bit_st, bit_tf,
 * valid, invalid, and VOUT at the end of each force (design review R7).
 .include cells/wc_analog.spice
-.param tstart=1u
+.param tstart=0.4u
 
 * ---- supplies: VDDA for the macro and the standard cells (the sequencer shares the supply)
 VDDA vdda 0 {vdd}
 VSSA vssa 0 0
 
-* ---- stimulus: 50 MHz clock, reset released at 0.2 us, start pulse of 100 ns at tstart
-VCLK clk_s 0 PULSE(0 {vdd} 10n 1n 1n 9n 20n)
+* ---- stimulus: 50 MHz clock (first rising edge of clk_a near 10.5 ns), reset released at 0.2 us, start
+* pulse of 100 ns at tstart
+VCLK clk_s 0 SIN({vdd/2} {vdd/2} 50MEG 0 0 -9)
 RCLK clk_s clk_r 1k
-XBCLK clk_r vssa vssa vdda vdda clk_a sky130_fd_sc_hd__buf_2
+XBCLK clk_r vssa vssa vdda vdda clk_a sky130_fd_sc_hd__inv_1
 VRST rst_s 0 PWL(0 0 0.2u 0 0.201u {vdd})
 RRST rst_s rst_r 1k
 XBRST rst_r vssa vssa vdda vdda rst_a sky130_fd_sc_hd__buf_1
@@ -52,7 +56,8 @@ VHALF half 0 {vdd/2}
 
 .control
 save out xdut.vout pd_a hold_a force_a range_a code1 code0 valid invalid busy exp_st exp_tf half
-tran 10n 24u
+* the measurement ends about 20.5 us (start at 0.4 us, no second try)
+tran 10n 21u
 * VOUT at the end of each force (falling edge of force): R7 wants it well above the upper point
 meas tran t_f1 when v(force_a)=v(half) fall=1
 meas tran t_f2 when v(force_a)=v(half) fall=2

@@ -26,7 +26,7 @@ import wcdeck  # noqa: E402
 WAIT_FACTOR = float(os.environ.get("WC_WAIT_FACTOR", "1"))
 SPAN_MV = 48.0      # the search spans -48 to +48 mV of the knob: ss and ff sit at +-15 mV, and a die of the
                     # far corner of a range reads right up to about 35 mV past it (ff in range ST)
-HALVINGS = 10       # 96 mV / 2^10 = 0.094 mV bracket
+HALVINGS = 10       # 96 mV / 2^10 = 0.094 mV bracket, 10 points a range
 RESOLUTION_MV = 0.2
 TSTEP = 50e-9       # transient step
 PROBE = "XSWPROBE swprobe swprobe 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
@@ -57,7 +57,8 @@ def stimulus(c, title, seq):
 
 
 def search_block(c, rng, tr):
-    """The bisection of one range (control lines): both ends, then HALVINGS halvings."""
+    """The bisection of one range (control lines): HALVINGS points. The span's ends are not simulated: a step
+    outside the span leaves every point on one side, and the extractor then fails (not bracketed)."""
     name = RANGE_NAMES[rng]
     right = c["exp_st"] if rng == 1 else c["exp_tf"]
     t_end = tr["t_s2"] + 2 * wcdeck.CLK
@@ -72,14 +73,8 @@ let sw_n = 0
 let sw_lo = -{SPAN_MV}
 let sw_hi = {SPAN_MV}
 let sw_i = 0
-while sw_i lt {HALVINGS + 2}
+while sw_i lt {HALVINGS}
   let sw_x = (sw_lo + sw_hi) / 2
-  if sw_i eq 0
-    let sw_x = sw_lo
-  end
-  if sw_i eq 1
-    let sw_x = sw_hi
-  end
   let sw_xv = sw_x / 1000
   set sw_kstr = "$&sw_xv"
   alterparam sw_vth0_sky130_fd_pr__nfet_01v8_mc = $sw_kstr
@@ -97,12 +92,10 @@ while sw_i lt {HALVINGS + 2}
   else
     let sw_ok = (sw_a lt sw_thr) and (sw_b lt sw_thr)
   end
-  if sw_i gt 1
-    if sw_ok eq sw_right
-      let sw_hi = sw_x
-    else
-      let sw_lo = sw_x
-    end
+  if sw_ok eq sw_right
+    let sw_hi = sw_x
+  else
+    let sw_lo = sw_x
   end
   let sw_i = sw_i + 1
 end
