@@ -4,6 +4,7 @@
 #   make run          set-up, then the whole monitor at tt (1.8 V, 25 C) reads its code (signoff sim, bench code)
 #   make test         set-up, then the tests: pytest, the sequencer's bench, and `signoff run` whole on each
 #                     configuration in signoff/ (the last line of each is signoff's verdict)
+#   make flat-check   sw, stab and settle at tt on the schematic, then again on an extraction-like flat wc_core
 #   make geomcheck    every MOS geometry of cells/ through the kit's model check in tt ss ff sf fs (-40, 25, 125 C)
 #   make venv         the Python packages the project imports, in .venv (requirements.txt)
 #   make clean        remove what these targets build
@@ -17,7 +18,7 @@ RTL      := rtl/wc_seq.sv
 COSIM    := rtl/wc_seq_cosim.sv
 SEQ_TB   := tests/rtl/tb_wc_seq.sv
 
-.PHONY: all rtl seq-test clean venv run test pytest signoff review-runs geomcheck
+.PHONY: all rtl seq-test clean venv run test pytest signoff review-runs geomcheck flat-check
 .DEFAULT_GOAL := all
 
 all: rtl
@@ -57,6 +58,17 @@ pytest: venv
 
 geomcheck: venv
 	$(PY) tools/geomcheck.py
+
+# Design review V1: the command benches on a flat wc_core (devices renumbered, x1/n as x1_n) made from the schematic
+# by tools/run_flat.py; each pair of runs must print the same figures.
+FLAT_BENCHES := sw stab settle
+flat-check: rtl venv
+	@for b in $(FLAT_BENCHES); do \
+	  signoff sim signoff/weighcorner.toml $$b --corner tt --samples 0 --at temp=25 --out build/flat_check/$$b >/dev/null || exit 1; \
+	  d=$$(ls -d build/flat_check/$$b/spec/$$b/*/ | head -1); \
+	  echo "== $$b, schematic:"; grep ' = ' $$d/command.log; \
+	  echo "== $$b, flat:"; $(PY) tools/run_flat.py $$d benches/$$b.py build/flat_check/$$b.flat 2>/dev/null || exit 1; \
+	done
 
 signoff: rtl venv
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done

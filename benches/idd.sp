@@ -1,5 +1,6 @@
 * idd: VDDA current of the macro, from one transient: a whole two-range measurement as the sequencer
-* runs it (power-up 2 us, range TF: force 0.5 us and wait 9 us; range ST: the same), then power-down.
+* runs it (its counts at 50 MHz: PD falls at 0.1 us, HOLD 2 us later; range TF: force 0.5 us one cycle
+* later, wait and samples 8.5 us; range ST: the same; PD and HOLD high again at 20.14 us), then power-down.
 * active_ua is the larger of the mean over the measurement (force pulses included) and the settled
 * current at the end of each range's wait; pd_na is the mean current over the last 2 us of power-down.
 * Only the macro's supply is measured: the drivers run from their own supply.
@@ -8,19 +9,19 @@
 VDDA vdda 0 {vdd}
 VDRV vdrv 0 {vdd}
 VSSA vssa 0 0
-VPD pd_s 0 PWL(0 {vdd} 0.1u {vdd} 0.101u 0 20.7u 0 20.701u {vdd})
-VHOLD hold_s 0 PWL(0 {vdd} 2.1u {vdd} 2.101u 0 20.7u 0 20.701u {vdd})
-VFORCE force_s 0 PWL(0 0 2.12u 0 2.121u {vdd} 2.62u {vdd} 2.621u 0 11.64u 0 11.641u {vdd} 12.14u {vdd} 12.141u 0)
-VRANGE range_s 0 PWL(0 0 11.12u 0 11.121u {vdd} 20.7u {vdd} 20.701u 0)
+VPD pd_s 0 PWL(0 {vdd} 0.1u {vdd} 0.101u 0 20.14u 0 20.141u {vdd})
+VHOLD hold_s 0 PWL(0 {vdd} 2.1u {vdd} 2.101u 0 20.14u 0 20.141u {vdd})
+VFORCE force_s 0 PWL(0 0 2.12u 0 2.121u {vdd} 2.62u {vdd} 2.621u 0 11.14u 0 11.141u {vdd} 11.64u {vdd} 11.641u 0)
+VRANGE range_s 0 PWL(0 0 11.12u 0 11.121u {vdd} 20.14u {vdd} 20.141u 0)
 XDRV pd_s hold_s force_s range_s pd_a hold_a force_a range_a vdrv vssa wc_drivers
 XDUT out pd_a hold_a force_a range_a vdda vssa wc_analog
 XLOAD out vssa vssa vdrv vdrv outb sky130_fd_sc_hd__inv_1
 .control
 save i(VDDA)
 tran 20n 40u
-meas tran i_mean avg i(VDDA) from=0.1u to=20.7u
+meas tran i_mean avg i(VDDA) from=0.1u to=20.14u
 meas tran i_tf avg i(VDDA) from=11.0u to=11.1u
-meas tran i_st avg i(VDDA) from=20.5u to=20.6u
+meas tran i_st avg i(VDDA) from=20.0u to=20.1u
 meas tran i_pd avg i(VDDA) from=38u to=40u
 let a_mean = -i_mean * 1e6
 let a_tf = -i_tf * 1e6
