@@ -1,5 +1,5 @@
 * wc_schmitt: Schmitt buffer from VOUT to 1.8 V logic (weighcorner, first cut, schematic).
-* IN is VOUT: about 0 V, or the upper operating point 0.9 to 1.37 V (never the VDDA rail).
+* IN is VOUT: about 0 V, or the upper operating point (near 0.7 V at the switching point, higher beyond it).
 * OUT: 0/VDDA logic, drives one sky130_fd_sc_hd input plus wire. PD high: OUT low, no supply path.
 *
 * Input stage: nfet common-source (gate IN) against long, starved pfet loads, so each threshold is the
@@ -10,9 +10,6 @@
 * Current ratio between the two states is about 14 (load 4.75 x, nfet 3 x).
 * OUT = NOR(A, PD). Power-down: header MPS (gate PD) cuts both loads, MPN1 (gate PD) cuts the NOR's pfet
 * stack, MPPD holds A at VDDA, MNN2 holds OUT at VSSA; every VDDA path passes a pfet whose gate is at VDDA.
-* Scratch benches (plain ngspice, kit combined lib, five sections x -40/25/125 C x 1.62/1.8/1.98 V):
-* first cut (input W 1): VT+ 0.48 to 0.73 V, VT- 0.33 to 0.60 V, hysteresis >= 0.114 V,
-* I(IN = 1.2 V) <= 0.16 uA, I(PD) <= 0.25 nA (schematic); the input is now ten times wider (below).
 .subckt wc_schmitt IN OUT PD VDDA VSSA
 * header, gate PD: L 1 for low off-leakage at 125 C; W minimum, it carries under 1 uA
 XMPS P PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
