@@ -1,5 +1,5 @@
 * wc_schmitt: Schmitt buffer from VOUT to 1.8 V logic (weighcorner, first cut, schematic).
-* IN is VOUT: about 0 V, or the upper operating point 0.9 to 1.37 V (never the VDDA rail).
+* IN is VOUT: about 0 V, or the upper operating point (near 0.7 V at the switching point, higher beyond it).
 * OUT: 0/VDDA logic, drives one sky130_fd_sc_hd input plus wire. PD high: OUT low, no supply path.
 *
 * Input stage: nfet common-source (gate IN) against long, starved pfet loads, so each threshold is the
@@ -10,20 +10,20 @@
 * Current ratio between the two states is about 14 (load 4.75 x, nfet 3 x).
 * OUT = NOR(A, PD). Power-down: header MPS (gate PD) cuts both loads, MPN1 (gate PD) cuts the NOR's pfet
 * stack, MPPD holds A at VDDA, MNN2 holds OUT at VSSA; every VDDA path passes a pfet whose gate is at VDDA.
-* Scratch benches (plain ngspice, kit combined lib, five sections x -40/25/125 C x 1.62/1.8/1.98 V):
-* first cut (input W 1): VT+ 0.48 to 0.73 V, VT- 0.33 to 0.60 V, hysteresis >= 0.114 V,
-* I(IN = 1.2 V) <= 0.16 uA, I(PD) <= 0.25 nA (schematic); the input is now ten times wider (below).
 .subckt wc_schmitt IN OUT PD VDDA VSSA
 * header, gate PD: L 1 for low off-leakage at 125 C; W minimum, it carries under 1 uA
 XMPS P PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* main load, gates at VSSA, always on outside power-down: six W 0.42 L 20 in series (L 120 in all) give
-* about 0.05 to 0.16 uA, so IN = upper point costs almost nothing and VT- sits in weak inversion of MN1+MN2
-XMPL1A L1 VSSA P VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPL1B L2 VSSA L1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPL1C L3 VSSA L2 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPL1D L4 VSSA L3 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPL1E L5 VSSA L4 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPL1F A VSSA L5 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* main load, gates at VSSA, always on outside power-down: eight W 0.42 L 15 in series (L 120 in all) give
+* about 0.05 to 0.16 uA, so IN = upper point costs almost nothing and VT- sits in weak inversion of MN1+MN2;
+* L 15, since pfet_01v8 W 0.42 L 20 fails the model check in the kit's ss section (Pclm < 0)
+XMPL1A L1 VSSA P VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPL1B L2 VSSA L1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPL1C L3 VSSA L2 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPL1D L4 VSSA L3 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPL1E L5 VSSA L4 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPL1F L6 VSSA L5 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPL1G L7 VSSA L6 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPL1H A VSSA L7 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * extra load while OUT is low: L 16 + L 16 in series (3.75 x the main load); sets VT+ near the nfet
 * threshold (about 0.7 uA/square on MN1); a shorter one lifts VT+ past 0.75 V at slow N, 1.98 V, -40 C
 XMPL2 K VSSA P VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
