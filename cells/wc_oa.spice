@@ -100,7 +100,7 @@ XMN1U N1 PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 XMN1F N1 FORCE VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ FORCE: N1 to VSSA, stage 2 off (R7)
 
 * Miller compensation
-XMZ N1 VDDA NZ VSSA sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nulling resistor, about 1/gm2: no right-half-plane zero
+XRZ N1 NZ VSSA sky130_fd_pr__res_high_po w=0.35 l=39 $ nulling resistor, about 40 kOhm: lead near 3 MHz against the loops' lag; a kit resistor, so it does not follow VDDA
 XCC NZ OUT sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ about 1.2 pF: crossover near 0.5 MHz, below the loops' own lag
 
 * estimated wire loads
