@@ -46,7 +46,7 @@ XMSP1 SUA PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 XMSP2 SU G2 SUA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls SU up while G2 is low
 XMSN SU G2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds SU low once G2 is up
 XMSD SU PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SU low in PD
-XMSI PB SU VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kick: pulls PB down while SU is high
+XMSI PB SU VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kick: pulls PB down while SU is high
 
 * bias power-down
 XMPBU PB PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PB to VDDA: every pfet source off
@@ -65,7 +65,10 @@ XMAK6 PA GA SA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 XMAK7 PA GA SA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMAK8 PA GA SA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRA SA VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=135 $ about 140 kOhm: 0.5 uA at tt
-XMAI GA PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ start-up: about 1/80 of core B's current into XMAD, so core A cannot rest at zero
+XMAS1 XA PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ start-up: a small copy of core B's current into XA
+XMAS2 XA GA VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds XA low once core A runs (sinks up to its current)
+XMAS3 PA XA VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kick: pulls PA down while XA is high
+XMASD XA PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ XA low in PD
 XMPAU PA PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PD: PA to VDDA, tail off
 
 * tail
@@ -119,4 +122,5 @@ CWS S VSSA 3f
 CWPA PA VSSA 5f
 CWGA GA VSSA 3f
 CWSA SA VSSA 3f
+CWXA XA VSSA 2f
 .ends wc_oa
