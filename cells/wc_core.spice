@@ -19,6 +19,22 @@ XOA V2 V1 VOUT PD FORCE VDDA VSSA wc_oa
 * Minimum width, L 0.5 for low leakage; XHV1 draws no static current (M1 and M2 are off at VOUT = 0).
 XHV1 VDDA HOLD V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHV2 V2 HOLD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Soft release: XREL ties V1 to V2 while FORCE is high; after FORCE falls REL ramps down in about 1 us, so the
+* OA first sees F = 0 and then a growing share of it, and brings VOUT down from the forced level to the upper
+* point without slewing past it. A free release left V1 and V2 behind VOUT and collapsed dies slow of the
+* switching point at 1.98 V. REL is at 0 outside a force, so XREL is off while the monitor decides.
+XREL V1 REL V2 VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 kOhm on; off with REL at 0 and V1, V2 near 0.2 V
+* release ramp
+XFIP FB FORCE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ FORCE inverter; L 1 for leakage in power-down
+XFIN FB FORCE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRP REL FB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges CREL to VDDA within 0.1 us of FORCE
+XRN1 REL FB RN1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four in series (L 80): about 0.5 uA, with CREL a ramp of about 1 V/us
+XRN2 RN1 FB RN2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRN3 RN2 FB RN3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRN4 RN3 FB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCREL REL VSSA sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF
+CWREL REL VSSA 3f $ estimated wire load
+CWFB FB VSSA 3f $ estimated wire load
 * estimated wire loads between the blocks (replaced by extraction once the core is drawn)
 CWV1 V1 VSSA 5f $ estimated wire load
 CWV2 V2 VSSA 5f $ estimated wire load

@@ -1,26 +1,75 @@
-* wc_loop_sense: the sense loop of weighcorner (schematic, first cut).
-* M1 (gate and drain at VOUT, source V1) over M2 (gate VOUT, drain V1): V1 = VOUT - VGS1(I1), the first loop
-* of "Metal-Oxide-Semiconductor-Only Process Corner Monitoring Circuit", section III, eq. (1)-(2). At the
-* switching point (VOUT about 0.68 V at tt) M1 is in weak inversion and M2 in triode.
-* Range: more M2 width raises s1 = beta2/beta1, lowers V1 and moves the switching point towards ff, so
-* range TF (RANGE = 0) switches the extra part M2B in (design review R11). Each M2 part has its own series
-* switch of the same size with its gate at VDDA when on, so the ratio of the parts does not follow VDDA;
-* the base part's switch is always on. The switches' resistance is about 1/20 of M2's.
+* wc_loop_sense: the sense loop of weighcorner (schematic).
+* M1 (gate and drain at VOUT, source V1) over M2 (gate VOUT, drain V1): V1 = VOUT - VGS1(I1), the first loop of
+* "Metal-Oxide-Semiconductor-Only Process Corner Monitoring Circuit", section III, eq. (1)-(2). The hump of
+* F = V2 - V1 lies where M2 leaves weak inversion (VOUT about 0.69 V at tt); M1 is in weak inversion there.
+* M1 is 48 separate minimum-width instances, not one wide device: the kit shifts each instance's threshold by
+* its own geometry factor (2.2 at W 0.42 L 0.5, 1.1 for the wide devices; nf would count the total width), and
+* M1's threshold raises F, so the narrow instances raise the knob's effect on F and divide every offset by it.
+* Range: more M2 width lowers V1 and moves the switching point towards ff, so range TF (RANGE = 0) switches in
+* M2B (design review R11). Each M2 part has its own series switch with its gate at VDDA when on, about 1/100
+* of the part's resistance, so the switching points do not follow VDDA; the base part's switch is always on.
 .subckt wc_loop_sense VOUT V1 RANGE VDDA VSSA
-* M1: W/L 120 so that it carries about 1 uA in weak inversion at the switching point; W*L 120 um^2 (matching)
-XM1 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
-* M2A, the base part (both ranges): W/L 0.269 sets s1 and places range ST's switching point (the common
-* position of both ranges; about -24 mV of knob per um of W); W*L 30.2 um^2 (matching)
-XM2A V1 VOUT S2A VSSA sky130_fd_pr__nfet_01v8 w=2.85 l=10.6 ad=0.8265 as=0.8265 pd=6.28 ps=6.28
+* M1, 48 narrow instances
+XM1 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width for the knob's lever; 48 for 10 um^2 and about 1 uA at the hump (V1 pole with the OA input)
+XM1_2 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_3 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_4 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_5 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_6 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_7 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_8 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_9 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_10 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_11 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_12 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_13 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_14 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_15 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_16 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_17 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_18 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_19 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_20 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_21 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_22 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_23 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_24 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_25 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_26 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_27 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_28 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_29 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_30 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_31 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_32 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_33 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_34 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_35 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_36 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_37 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_38 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_39 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_40 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_41 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_42 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_43 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_44 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_45 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_46 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_47 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1_48 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* M2A, base part
+XM2A V1 VOUT S2A VSSA sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ W/L 0.125 places range ST; wide and long, 50 um^2, as its threshold lowers F
 XSWA S2A VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always-on series switch of M2A, matched to XSWB
-* M2B, the extra part (range TF only): W/L 0.087, about a third more s1, moves the switching point about
-* 15 mV towards ff; L 20 so that W*L is 35 um^2 (matching)
-XM2B V1 VOUT S2B VSSA sky130_fd_pr__nfet_01v8 w=1.74 l=20 ad=0.5046 as=0.5046 pd=4.06 ps=4.06
+* M2B, range TF part
+XM2B V1 VOUT S2B VSSA sky130_fd_pr__nfet_01v8 w=3.8 l=19 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ W/L 0.2: 1.6 times M2A, moves the switching point 15 mV towards ff
 XSWB S2B RANGEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series switch of M2B, on when RANGE = 0 (range TF)
-* RANGE inverter: RANGEB = not RANGE; small, L 0.5 for low leakage
-XRIP RANGEB RANGE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* RANGE inverter
+XRIP RANGEB RANGE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, L 0.5 for low leakage
 XRIN RANGEB RANGE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-CWS2A S2A VSSA 2f $ estimated wire load
-CWS2B S2B VSSA 2f $ estimated wire load
-CWRB RANGEB VSSA 3f $ estimated wire load
+* estimated wire loads
+CWS2A S2A VSSA 2f
+CWS2B S2B VSSA 2f
+CWRB RANGEB VSSA 3f
+CWM1 V1 VSSA 10f $ the 48 M1 sources
 .ends wc_loop_sense
