@@ -124,3 +124,19 @@ doc/runs/sens_first_cut.txt: rtl venv
 
 clean:
 	rm -f $(BUILD)/wc_seq.vvp $(BUILD)/tb_wc_seq.vvp
+
+# --- layout: wc_core drawn by Magic from the kit's device generators (layout/wc_core.tcl) ---------------------
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_CELLS := cells/wc_loop_sense.spice cells/wc_loop_ref.spice cells/wc_oa.spice cells/wc_core.spice
+.PHONY: layout
+layout: build/layout/wc_core.sch.spice
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/wc_core.tcl > build/layout/magic.log 2>&1 || \
+	  { tail -20 build/layout/magic.log; exit 1; }
+	@grep '^wc_core:' build/layout/magic.log
+
+# The schematic that LVS reads (signoff/wc_core.toml): wc_core's four files in one, without their estimated wire
+# loads (the ideal C lines), which the drawn wiring replaces.
+build/layout/wc_core.sch.spice: $(CORE_CELLS)
+	@mkdir -p build/layout
+	cat $(CORE_CELLS) | grep -v -i '^[[:space:]]*\.include' | grep -v -i '^[[:space:]]*c' > $@
