@@ -5,6 +5,8 @@
 #   make test         set-up, then the tests: pytest, the sequencer's bench, and `signoff run` whole on each
 #                     configuration in signoff/ (the last line of each is signoff's verdict)
 #   make flat-check   sw, stab and settle at tt on the schematic, then again on an extraction-like flat wc_core
+#   make layout       wc_core drawn by Magic from the kit's generators (layout/wc_core.tcl) into build/layout/
+#   make layout-png   doc/wc_core_layout.png, a picture of that layout
 #   make geomcheck    every MOS geometry of cells/ through the kit's model check in tt ss ff sf fs (-40, 25, 125 C)
 #   make venv         the Python packages the project imports, in .venv (requirements.txt)
 #   make clean        remove what these targets build
@@ -70,7 +72,7 @@ flat-check: rtl venv
 	  echo "== $$b, flat:"; $(PY) tools/run_flat.py $$d benches/$$b.py build/flat_check/$$b.flat 2>/dev/null || exit 1; \
 	done
 
-signoff: rtl venv
+signoff: rtl venv layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
 
@@ -124,11 +126,12 @@ doc/runs/sens_first_cut.txt: rtl venv
 
 clean:
 	rm -f $(BUILD)/wc_seq.vvp $(BUILD)/tb_wc_seq.vvp
+	rm -rf $(BUILD)/layout
 
 # --- layout: wc_core drawn by Magic from the kit's device generators (layout/wc_core.tcl) ---------------------
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_CELLS := cells/wc_loop_sense.spice cells/wc_loop_ref.spice cells/wc_oa.spice cells/wc_core.spice
-.PHONY: layout
+.PHONY: layout layout-png
 layout: build/layout/wc_core.sch.spice
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/wc_core.tcl > build/layout/magic.log 2>&1 || \
@@ -140,3 +143,8 @@ layout: build/layout/wc_core.sch.spice
 build/layout/wc_core.sch.spice: $(CORE_CELLS)
 	@mkdir -p build/layout
 	cat $(CORE_CELLS) | grep -v -i '^[[:space:]]*\.include' | grep -v -i '^[[:space:]]*c' > $@
+
+# A picture of the drawn core (KLayout in batch mode, the kit's layer colours); committed as doc/wc_core_layout.png.
+layout-png: layout
+	klayout -b -r layout/png.py -rd gds=build/layout/wc_core.gds -rd png=doc/wc_core_layout.png \
+	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
