@@ -335,27 +335,59 @@ proc runs {type l nf} {
     return $out
 }
 
+# a row's units as items {cell nets}, in groups of block units
+proc grouped {piece block type body} {
+    global unitdefs
+    set groups {}
+    set group {}
+    foreach u $piece {
+        lassign [dict get $unitdefs $u] t w l nf nets b
+        if {$t ne $type || ($t in {n p} && $b ne $body)} { error "a row mixes types or bodies at $u" }
+        foreach k [runs $t $l $nf] {
+            lappend group [list [devcell $t [expr {$w * $k / double($nf)}] $l $k] $nets]
+            if {$block == 1} { lappend groups $group; set group {} }
+        }
+        if {[llength $group] >= $block} { lappend groups $group; set group {} }
+    }
+    if {$group ne {}} { lappend groups $group }
+    return $groups
+}
+proc groupwidth {group} {
+    global cells gap_mos
+    set gw 0.0
+    foreach it $group {
+        lassign [dict get $cells [lindex $it 0] bbox] bx1 by1 bx2 by2
+        set gw [expr {$gw + $bx2 - $bx1 + $gap_mos}]
+    }
+    return $gw
+}
+
 set chan 0
 foreach {row kind dummies maxn} $rows {
     foreach piece [rowpieces $row $kind $dummies $maxn] {
         set first [dict get $unitdefs [lindex $piece 0]]
         set type [lindex $first 0]
         set body [lindex $first 5]
-        # the row's items: taps, dummies, units
-        set items {}
-        foreach u $piece {
-            lassign [dict get $unitdefs $u] t w l nf nets b
-            if {$t ne $type || ($t in {n p} && $b ne $body)} { error "row $row mixes types or bodies at $u" }
-            foreach k [runs $t $l $nf] { lappend items [list [devcell $t [expr {$w * $k / double($nf)}] $l $k] $nets] }
+        # the row's items in groups (a tap may stand only between groups): in a mixed row of equal counts one
+        # group is a block of two of each unit (ABBA), so that every block sees the same neighbours
+        set block 1
+        if {$kind eq "mix" && [llength [lsort -unique [lmap u [dict get $rowunits $row] {lindex $u 1}]]] == 1} {
+            set block [expr {2 * [llength [dict get $rowunits $row]]}]
+        }
+        set groups [grouped $piece $block $type $body]
+        if {$block > 1 && [tcl::mathfunc::max {*}[lmap g $groups {groupwidth $g}]] > $tap_every} {
+            # blocks too wide for the latch-up rule: a tap may stand between any two units
+            set groups [grouped $piece 1 $type $body]
         }
         if {$dummies} {
             set dum {}
             foreach end [list [lindex $piece 0] [lindex $piece end]] {
                 lassign [dict get $unitdefs $end] t w l nf
-                lappend dum [list [devcell $t [expr {$w / double($nf)}] $l 1] [list $body $body $body]]
+                lappend dum [list [list [devcell $t [expr {$w / double($nf)}] $l 1] [list $body $body $body]]]
             }
-            set items [list [lindex $dum 0] {*}$items [lindex $dum 1]]
+            set groups [list [lindex $dum 0] {*}$groups [lindex $dum 1]]
         }
+        set items [concat {*}$groups]
         set gap [dict get [list n $gap_mos p $gap_mos r $gap_r c $gap_c] $type]
         set h $tap_h
         foreach it $items {
@@ -363,21 +395,22 @@ foreach {row kind dummies maxn} $rows {
             set h [expr {max($h, [q [expr {$by2 - $by1 - 1.0}]])}]
         }
         # x placement, taps at the ends and at least every tap_every
-        set xs {}
         set x 0.0
         set lasttap -1e9
         set row_items {}
-        foreach it $items {
-            if {$type in {n p} && [lindex [dict get $cells [lindex $it 0] bbox] 2] - [lindex [dict get $cells [lindex $it 0] bbox] 0] + $x - $lasttap > $tap_every} {
+        foreach group $groups {
+            if {$type in {n p} && $x + [groupwidth $group] - $lasttap > $tap_every} {
                 set tc [tapcell [expr {$type eq "n" ? "p" : "n"}] $h]
                 lappend row_items [list $tc [list $body] $x]
                 set lasttap $x
                 set bb [dict get $cells $tc bbox]
                 set x [expr {$x + [lindex $bb 2] - [lindex $bb 0] + $gap}]
             }
-            lappend row_items [list {*}$it $x]
-            set bb [dict get $cells [lindex $it 0] bbox]
-            set x [expr {$x + [lindex $bb 2] - [lindex $bb 0] + $gap}]
+            foreach it $group {
+                lappend row_items [list {*}$it $x]
+                set bb [dict get $cells [lindex $it 0] bbox]
+                set x [expr {$x + [lindex $bb 2] - [lindex $bb 0] + $gap}]
+            }
         }
         if {$type in {n p}} {
             set tc [tapcell [expr {$type eq "n" ? "p" : "n"}] $h]
