@@ -77,7 +77,7 @@ set devices {
 # row, order (as: as listed; mix: like units interleaved, AB BA AB ... for equal counts), dummies at each end
 # (1: a finger of the end unit, every terminal on the row's body net), most units in one row (0: no limit)
 set rows {
-    ln   mix  1  0
+    ln   mix  1  100
     lw   as   1  0
     lc   as   1  0
     on   as   1  0
