@@ -28,10 +28,10 @@ XREL V1 REL V2 VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps
 XFIP FB FORCE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ FORCE inverter; L 1 for leakage in power-down
 XFIN FB FORCE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRP REL FB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges CREL to VDDA within 0.1 us of FORCE
-XRN1 REL FB RN1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four in series (L 80): about 0.5 uA, with CREL a ramp of about 1 V/us
-XRN2 RN1 FB RN2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRN3 RN2 FB RN3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRN4 RN3 FB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRN1 REL FB RN1 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ four in series (L 80): about 0.5 uA, with CREL a ramp of about 1 V/us; W 0.5, as W 0.42 L 20 has no operating point in the kit's ss section
+XRN2 RN1 FB RN2 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRN3 RN2 FB RN3 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRN4 RN3 FB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCREL REL VSSA sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF
 CWREL REL VSSA 3f $ estimated wire load
 CWFB FB VSSA 3f $ estimated wire load
