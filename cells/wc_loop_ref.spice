@@ -6,7 +6,7 @@
 * one wide device, so the V3 stack carries current for speed at no cost in instances.
 .subckt wc_loop_ref VOUT V2 VSSA
 * V3 stack
-XM5 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=252 l=0.5 nf=36 ad=73.08 as=73.08 pd=504.6 ps=504.6 $ 36 fingers of 7 um: 27 times M6's W/L lifts V3 so that M4 carries about 30 nA at the hump; wide for speed of V3 and to draw the forcer's current near 1.2 V
+XM5 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=252 l=0.5 nf=36 ad=73.08 as=73.08 pd=504.6 ps=504.6 $ 36 fingers of 7 um: 27 times M6's W/L lifts V3 so that the 48 narrow M4 instances carry about 16 nA at the hump; wide (W/L 500), so that V3 is fast at no cost in instances
 XM6 V3 V3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=18.6 l=1 ad=5.394 as=5.394 pd=37.78 ps=37.78 $ 18.6 um^2 for matching (its threshold lowers F)
 * M3 diode
 XM3 VOUT VOUT V2 VSSA sky130_fd_pr__nfet_01v8 w=5 l=17 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ W/L 0.29 sets V2 about 0.17 V at the hump, equal to V1; 85 um^2 for matching
@@ -60,7 +60,7 @@ XM4_46 V2 V3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 XM4_47 V2 V3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM4_48 V2 V3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * feedforward to V3
-XCFF V3 VOUT sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ about 0.4 pF: V3 follows about half of a step of VOUT at once, its slope in DC; top plate on V3
+XCFF V3 VOUT sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ about 0.4 pF: V3 follows a fast step of VOUT at once (two thirds of it; its slope in DC is about one half); top plate on V3
 * estimated wire loads
 CWV3 V3 VSSA 10f $ the 48 M4 gates
 CWV2 V2 VSSA 10f $ the 48 M4 drains

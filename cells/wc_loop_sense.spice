@@ -10,7 +10,7 @@
 * of the part's resistance, so the switching points do not follow VDDA; the base part's switch is always on.
 .subckt wc_loop_sense VOUT V1 RANGE VDDA VSSA
 * M1, 48 narrow instances
-XM1 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width for the knob's lever; 48 for 10 um^2 and about 1 uA at the hump (V1 pole with the OA input)
+XM1 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width for the knob's lever; 48 for 10 um^2 (matching) and 0.4 uA (range ST) to 1 uA (TF) at the hump
 XM1_2 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM1_3 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM1_4 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
