@@ -1,17 +1,15 @@
 * wc_oa: two-stage Miller OA of weighcorner (schematic)
-* Stage 1: pfet_01v8 input pair (body at the common source TAIL), nfet_01v8 mirror in strong inversion.
-* Stage 2: nfet_01v8 common source, pfet_01v8 current-source load; OUT = stage-2 drain.
-* Compensation: kit MIM (cap_mim_m3_1) in series with an nfet in triode (zero nulling).
-* Bias, MOS only: a beta multiplier whose resistor is a long nfet in triode gated two threshold
-* voltages above VSSA, so the current does not follow VDDA; it rises when cold (mobility) and with
-* the NMOS threshold, where the loops draw the most. A start-up branch kicks it while G2 is low.
-* Sign: OUT rises when INP > INN.
-* PD high: PB to VDDA (every pfet off), G2 and SU to VSSA, NS cut from VSSA, N1 to VDDA so the
-*   stage-2 nfets hold OUT at VSSA (design review R9).
-* FORCE high: N1 held at VSSA, stage 2 off, so a forcer only charges capacitance (R7).
-* PD and FORCE are 0/VDDA logic levels, never both high.
-* Geometry on every device: ad=as=W*0.29, pd=ps=2*W+0.58.
-* Rows of the layout: input pair XMIPD1 A B B A A B B A XMIPD2 (A = XMIP1..4, B = XMIN1..4);
+* Stage 1: pfet_01v8 pair (body at TAIL) over an nfet_01v8 mirror. Stage 2: nfet common source with a
+* pfet current-source load. Miller MIM with a kit nulling resistor. OUT rises when INP > INN.
+* Bias, MOS only, from two self-biased cores; neither follows VDDA:
+*   core A (tail): constant gm, n VT ln 8 over a kit resistor, so the pair's gm is flat in temperature;
+*   core B (output pfet): a beta multiplier whose resistor is a long nfet in triode gated two nfet
+*   thresholds above VSSA; its current rises when cold and with the NMOS threshold, where the loops
+*   draw the most (design review R8).
+* PD high: PB and PA to VDDA (every pfet off), G2, SU and XA to VSSA, NS cut from VSSA, N1 to VDDA so
+*   the stage-2 nfets hold OUT at VSSA (R9). FORCE high: N1 to VSSA, stage 2 off (R7).
+* PD and FORCE are 0/VDDA logic levels, never both high. ad=as=W*0.29, pd=ps=2*W+0.58 (W in total).
+* Layout rows: pair XMIPD1 A B B A A B B A XMIPD2 (A = XMIP1..4, B = XMIN1..4);
 *   mirror XMMD1 A B B A XMMD2 (A = XMM1A/B, B = XMM2A/B).
 .subckt wc_oa INP INN OUT PD FORCE VDDA VSSA
 
@@ -19,14 +17,14 @@
 XMVP PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives gates only; L 1 for leakage
 XMVN PDB PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives gates only; L 1 for leakage
 
-* bias pfet mirror
+* core B, pfet mirror
 XMPB PB PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference diode: the unit finger of every pfet mirror
 XMPG G PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit into the diode XMBD
 XMPS G2 PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit into the gate stack
 
-* beta multiplier
-XMBD G G VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 0.25: moderate inversion, so the current rises when cold
-XMBK1 PB G S VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ K = 8 units of XMBD
+* core B, beta multiplier
+XMBD G G VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 0.25, moderate inversion: the current rises when cold
+XMBK1 PB G S VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ K = 8 units of XMBD: one instance each, so the knob moves them as it moves XMBD
 XMBK2 PB G S VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBK3 PB G S VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBK4 PB G S VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -37,23 +35,23 @@ XMBK8 PB G S VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.5
 XMBR1 S G2 SR VSSA sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resistor in triode, L 24 in all: about 0.65 uA at tt
 XMBR2 SR G2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* resistor gate stack
-XMBG1 G2 G2 G2B VSSA sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two diodes: G2 about 1.0 to 1.5 V, whatever VDDA
+* core B, resistor gate stack
+XMBG1 G2 G2 G2B VSSA sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two diodes: G2 1.0 to 1.5 V, whatever VDDA
 XMBG2 G2B G2B VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* start-up
+* core B, start-up
 XMSP1 SUA PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in PD
 XMSP2 SU G2 SUA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls SU up while G2 is low
 XMSN SU G2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds SU low once G2 is up
 XMSD SU PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SU low in PD
 XMSI PB SU VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kick: pulls PB down while SU is high
 
-* bias power-down
+* core B, power-down
 XMPBU PB PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PB to VDDA: every pfet source off
 XMG2D G2 PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ G2 to VSSA: resistor off
 
-* constant-gm core A: pair gm set by a kit resistor, flat in temperature
-XMPA PA PA VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode of the tail mirror, the same unit finger
+* core A
+XMPA PA PA VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail mirror diode, the same unit finger
 XMPAG GA PA VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit into the diode XMAD
 XMAD GA GA VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion: current = n VT ln 8 / R
 XMAK1 PA GA SA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 8 units of XMAD
@@ -64,15 +62,15 @@ XMAK5 PA GA SA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 XMAK6 PA GA SA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMAK7 PA GA SA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMAK8 PA GA SA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRA SA VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=135 $ about 140 kOhm: 0.5 uA at tt
-XMAS1 XA PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ start-up: a small copy of core B's current into XA
-XMAS2 XA GA VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds XA low once core A runs (sinks up to its current)
+XRA SA VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=135 $ about 135 kOhm: 0.53 uA at tt
+XMAS1 XA PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a small copy of core B into XA
+XMAS2 XA GA VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds XA low once core A runs
 XMAS3 PA XA VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kick: pulls PA down while XA is high
 XMASD XA PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ XA low in PD
 XMPAU PA PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PD: PA to VDDA, tail off
 
 * tail
-XMT TAIL PA VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 6 units, about 3 uA at every corner
+XMT TAIL PA VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 6 units: 2 to 4 uA, gm flat
 
 * input pair
 XMIP1 N1 INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 4 units a side: 120 um^2 a side for offset
@@ -87,27 +85,27 @@ XMIPD1 TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=3
 XMIPD2 TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ dummy, row end
 
 * nfet mirror load
-XMM1A NM NM NS VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode; strong inversion: low gm against the pair's
+XMM1A NM NM NS VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode; W/L 0.25 a unit: low gm against the pair's (offset)
 XMM1B NM NM NS VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMM2A N1 NM NS VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output, same units
 XMM2B N1 NM NS VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMMD1 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy, row end
 XMMD2 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy, row end
-XMNS NS PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PD: cuts the path from N1 (held high) through the pair; L 1 for leakage
+XMNS NS PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PD: cuts the path from N1 (held high) through the pair
 
 * second stage
-XM2N1 OUT N1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion for gm (second pole); L 0.5 keeps N1 light
+XM2N1 OUT N1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion for gm (second pole)
 XM2N2 OUT N1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMO OUT PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=220 l=1 nf=55 ad=63.8 as=63.8 pd=440.58 ps=440.58 $ 55 units: >= 1.5 x the loops' current at 1.62 V, -40 C (R8)
-XMN1U N1 PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PD: N1 to VDDA, stage 2 holds OUT at VSSA (R9)
-XMN1F N1 FORCE VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ FORCE: N1 to VSSA, stage 2 off (R7)
+XMO OUT PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=220 l=1 nf=55 ad=63.8 as=63.8 pd=440.58 ps=440.58 $ 55 units: 49 uA at 1.62 V, -40 C, VOUT 1.3 V (R8: 1.5 x 30 uA)
+XMN1U N1 PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PD: N1 to VDDA
+XMN1F N1 FORCE VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ FORCE: N1 to VSSA
 
 * Miller compensation
-XRZ N1 NZ VSSA sky130_fd_pr__res_high_po w=0.35 l=39 $ nulling resistor, about 40 kOhm: lead near 3 MHz against the loops' lag; a kit resistor, so it does not follow VDDA
-XCC NZ OUT sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ about 1.2 pF: crossover near 0.5 MHz, below the loops' own lag
+XRZ N1 NZ VSSA sky130_fd_pr__res_high_po w=0.35 l=39 $ about 40 kOhm: lead near 3 MHz against the loops' lag
+XCC NZ OUT sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ about 1.2 pF: crossover near 0.5 MHz, below the loops' lag
+XC1 N1 VSSA sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 0.13 pF: damps a peak near 30 MHz
 
 * estimated wire loads
-XC1 N1 VSSA sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 0.13 pF: damps the peak near 30 MHz (pair Cgd into stage 2)
 CWN1 N1 VSSA 5f
 CWNM NM VSSA 5f
 CWNS NS VSSA 3f
