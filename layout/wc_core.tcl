@@ -21,10 +21,10 @@ set devices {
     lc   HV2     1  n  0.42  0.5   1   V2     HOLD   VSSA   VSSA
     lc   REL     1  n  2     0.5   1   V1     REL    V2     VSSA
     lc   FIN     1  n  0.42  1     1   FB     FORCE  VSSA   VSSA
-    lc   RN1     1  n  0.42  20    1   REL    FB     RN1    VSSA
-    lc   RN2     1  n  0.42  20    1   RN1    FB     RN2    VSSA
-    lc   RN3     1  n  0.42  20    1   RN2    FB     RN3    VSSA
-    lc   RN4     1  n  0.42  20    1   RN3    FB     VSSA   VSSA
+    lc   RN1     1  n  0.5   20    1   REL    FB     RN1    VSSA
+    lc   RN2     1  n  0.5   20    1   RN1    FB     RN2    VSSA
+    lc   RN3     1  n  0.5   20    1   RN2    FB     RN3    VSSA
+    lc   RN4     1  n  0.5   20    1   RN3    FB     VSSA   VSSA
     on   MBD     1  n  1     4     1   G      G      VSSA   VSSA
     on   MBK     8  n  1     4     1   PB     G      S      VSSA
     on   MBR1    1  n  1     12    1   S      G2     SR     VSSA
@@ -66,8 +66,8 @@ set devices {
     pp   FIP     1  p  0.42  1     1   FB     FORCE  VDDA   VDDA
     pp   RP      1  p  1     1     1   REL    FB     VDDA   VDDA
     rr   RA      1  r  0.35  135   1   SA     VSSA   VSSA   -
-    rz   RZ      1  r  0.35  39    1   N1     NZ     VSSA   -
-    cc   CC      1  c  24    24    1   NZ     VOUT   -      -
+    rz   RZ      1  r  0.35  60    1   N1     NZ     VSSA   -
+    cc   CC      1  c  22    22    1   NZ     VOUT   -      -
     cc   CREL    1  c  20    20    1   REL    VSSA   -      -
     cc   CFF     1  c  14    14    1   V3     VOUT   -      -
     cc   C1      1  c  8     8     1   N1     VSSA   -      -
