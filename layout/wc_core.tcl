@@ -419,6 +419,9 @@ foreach {row kind dummies maxn} $rows {
             set x [expr {$x + [lindex $bb 2] - [lindex $bb 0]}]
         }
         set xmax [expr {max($xmax, $x)}]
+        set ntap [llength [lsearch -all -glob $row_items wc_tap_*]]
+        set ndum [expr {$dummies ? 2 : 0}]
+        puts [format "row %s: %d items (%d taps, %d dummies), %.1f um wide" $row [llength $row_items] $ntap $ndum $x]
         # nets of the two channels
         set dn {}
         set up {}
@@ -544,7 +547,7 @@ dict for {net xs} $spines {
 
 # ---- write ------------------------------------------------------------------------------------------------------------------
 select top cell
-puts "wc_core: [llength $placed] cells placed, [dict size $spines] spines, outline [lmap v [box values] {magic::i2u $v}] um"
+puts "wc_core: [llength $placed] cells placed, [dict size $spines] spines, outline [lmap v [box values] {format %.2f [magic::i2u $v]}] um"
 save wc_core
 gds write wc_core
 extract all
