@@ -315,7 +315,7 @@ set y 0.0
 set xmax 0.0
 set nwells {}
 
-proc rowpieces {row kind dummies maxn} {
+proc rowpieces {row kind maxn} {
     global rowunits
     set seq [order $kind [dict get $rowunits $row]]
     if {$maxn <= 0 || [llength $seq] <= $maxn} { return [list $seq] }
@@ -364,7 +364,7 @@ proc groupwidth {group} {
 
 set chan 0
 foreach {row kind dummies maxn} $rows {
-    foreach piece [rowpieces $row $kind $dummies $maxn] {
+    foreach piece [rowpieces $row $kind $maxn] {
         set first [dict get $unitdefs [lindex $piece 0]]
         set type [lindex $first 0]
         set body [lindex $first 5]
