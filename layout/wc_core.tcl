@@ -1,7 +1,7 @@
 # wc_core: the drawn core of weighcorner, from the kit's device generators (make layout).
 # Rows of devices, bottom to top. Under each row a channel of metal2 tracks takes its sources and drains, above
-# it a channel takes its gates; each terminal reaches its net's track by a stub, and a metal3 spine a net on the
-# right joins the channels. Writes build/layout/wc_core.mag, .gds and .spice (Magic's own extraction).
+# it a channel takes its gates; each terminal reaches its net's track by a stub, and a metal3 spine a net, over
+# the rows, joins the channels. Writes build/layout/wc_core.mag, .gds and .spice (Magic's own extraction).
 
 # ---- devices ------------------------------------------------------------------------------------------------
 # row, unit, count, type (n, p: nfet_01v8, pfet_01v8; r: res_high_po; c: cap_mim_m3_1), W, L, nf (W is the
@@ -99,13 +99,12 @@ set tap_every 12.0    ;# a substrate or well tap at least this often along a row
 set finger_run 10.0   ;# longest run of fingers drawn as one generator call
 set tap_h     1.0     ;# least tap height; taps are as tall as their row's diffusion
 set tr_pitch  0.8     ;# metal2 tracks
-set tr_w      0.3
+set tr_w      0.4     ;# covers the via pads
 set st_w      {m1 0.23 m4 0.4}   ;# stubs (metal1: the width of the kit's contact stripes)
 set ch_clear  0.6     ;# channel to devices
 set ch_clear_c 2.0    ;# channel to MIM capacitors (bottom plate to other metal3: 1.34 um)
 set sp_pitch  1.0     ;# metal3 spines
 set sp_w      0.4
-set sp_gap    2.0     ;# widest row to the first spine
 
 # ---- geometry helpers --------------------------------------------------------------------------------------------
 proc q {v} { return [expr {round($v * 200.0) / 200.0}] }
@@ -466,16 +465,54 @@ foreach {row kind dummies maxn} $rows {
     }
 }
 
-# ---- spines: nets in two channels or more, and the ports ------------------------------------------------------------
+# ---- spines: nets in two channels or more, and the ports -------------------------------------------------------------
+# A metal3 spine runs over the rows near the middle of its net's terminals, on a grid of sp_pitch. Two spines share
+# a place only with their spans sp_pitch apart, and none crosses another net's via stack under a capacitor.
 set use [dict create]
 dict for {ch nets} $tracks { dict for {net ty} $nets { dict lappend use $net $ty } }
-set spines [dict create]
-set k 0
-foreach net [lsort [dict keys $use]] {
-    if {[llength [dict get $use $net]] > 1 || $net in $ports} {
-        dict set spines $net [expr {$xmax + $sp_gap + $k * $sp_pitch}]
-        incr k
+set stacks {}
+foreach st $stubs {
+    lassign $st ch net x ty layer
+    if {$layer eq "m4"} { lappend stacks [list $net $x [dict get $tracks $ch $net]] }
+}
+proc median {xs} {
+    set xs [lsort -real $xs]
+    return [lindex $xs [expr {[llength $xs] / 2}]]
+}
+proc spine_free {net x y1 y2} {
+    global spans stacks sp_pitch
+    foreach sp $spans {
+        lassign $sp sx sy1 sy2
+        if {abs($sx - $x) < 0.01 && $y1 < $sy2 + $sp_pitch && $sy1 < $y2 + $sp_pitch} { return 0 }
     }
+    foreach st $stacks {
+        lassign $st snet sx sy
+        if {$snet ne $net && abs($sx - $x) < 0.8 && $sy > $y1 - 0.8 && $sy < $y2 + 0.8} { return 0 }
+    }
+    return 1
+}
+set spines [dict create]
+set spans {}
+set wanted {}
+foreach net [dict keys $use] {
+    if {[llength [dict get $use $net]] > 1 || $net in $ports} {
+        set xs {}
+        foreach st $stubs { if {[lindex $st 1] eq $net} { lappend xs [lindex $st 2] } }
+        lappend wanted [list $net [llength $xs] [median $xs]]
+    }
+}
+foreach w [lsort -integer -decreasing -index 1 $wanted] {
+    lassign $w net n xm
+    set ys [dict get $use $net]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+    set y2 [expr {max([tcl::mathfunc::max {*}$ys] + 0.3, $y1 + 1.2)}]
+    set x0 [expr {round($xm / $sp_pitch) * $sp_pitch}]
+    for {set d 0} {$d < 1000} {incr d} {
+        set x [expr {$x0 + ($d % 2 ? ($d + 1) / 2 : -$d / 2) * $sp_pitch}]
+        if {$x >= 0 && [spine_free $net $x $y1 $y2]} { break }
+    }
+    dict set spines $net [list $x $y1 $y2]
+    lappend spans [list $x $y1 $y2]
 }
 foreach p $ports { if {![dict exists $spines $p]} { error "port $p has no terminal" } }
 
@@ -518,28 +555,25 @@ dict for {ch nets} $tracks {
     dict for {net yt} $nets {
         set xs {}
         foreach s $stubs { if {[lindex $s 0] eq $ch && [lindex $s 1] eq $net} { lappend xs [lindex $s 2] } }
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
         if {[dict exists $spines $net]} {
-            set xs [dict get $spines $net]
-            set x2 [expr {$xs + 0.3}]
-            boxum [expr {$xs - 0.14}] [expr {$yt - 0.14}] [expr {$xs + 0.14}] [expr {$yt + 0.14}]
+            set xsp [lindex [dict get $spines $net] 0]
+            lappend xs $xsp
+            boxum [expr {$xsp - 0.14}] [expr {$yt - 0.14}] [expr {$xsp + 0.14}] [expr {$yt + 0.14}]
             sky130::via2_draw
         }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
         paintum m2 $x1 [expr {$yt - $th}] $x2 [expr {$yt + $th}]
     }
 }
 
 # spines, and the ports labelled on them
 set sh [expr {$sp_w / 2.0}]
-dict for {net xs} $spines {
-    set ys [dict get $use $net]
-    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
-    if {$net in $ports} { set y2 [expr {max($y2, $y1 + 2.0)}] }
+dict for {net sp} $spines {
+    lassign $sp xs y1 y2
     paintum m3 [expr {$xs - $sh}] $y1 [expr {$xs + $sh}] $y2
     if {$net in $ports} {
-        boxum [expr {$xs - $sh}] [expr {$y2 - 1.0}] [expr {$xs + $sh}] $y2
+        boxum [expr {$xs - $sh}] $y1 [expr {$xs + $sh}] [expr {$y1 + 0.6}]
         label $net c metal3
         port make
     }
