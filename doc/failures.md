@@ -75,3 +75,34 @@ Each entry names what was run (schematic unless said otherwise) and what was cha
   finger, so the mirror ratio was no longer 51.
 - Fix: one instance with nf=51 (the model bins on the 4 um finger), and likewise nf=8 for the tail; the
   switching points came back to the 51-finger figures, and a code run took about a third less CPU.
+
+## Schmitt loads stopped the ss section's model check
+- Seen: `make geomcheck` (every geometry of cells/ at an op in the kit's tt, ss, ff, sf and fs sections, -40, 25
+  and 125 C): pfet_01v8 W 0.42 L 20 stops with "Pclm = -0.00102 is not positive" in ss; the configuration had hidden
+  it with ng_nomodcheck, so every ss row simulated a bad parameter.
+- Fix: ng_nomodcheck removed; the Schmitt's main load is eight W 0.42 L 15 in series (thresholds within 1 mV).
+
+## Benches that read device names stopped on split devices
+- Seen: with M1 split into instances, sw stopped with "no such device m.xdut.xcore.xsense.xm1" (its same-die check
+  read M1's delvto), and stab edited the line "XOA V2 V1 VOUT" that a flat extracted wc_core does not have.
+- Fix: sw reads a probe nfet of the bench's own; stab flattens wc_core and breaks the loop at the OA's output by
+  nets (benches/wcnet.py); `make flat-check` runs sw, stab and settle on a hand-written extraction-like wc_core
+  with renumbered devices and prints the schematic's figures.
+
+## stab's operating point fell to the zero state at ss, -40 C
+- Seen: stab at ss, the case at a 4 mV hump: the op went through gmin stepping to VOUT 2.3 mV while the settled
+  transient sat at 0.613 V.
+- Cause: the kit buffers' inner nodes had no nodeset.
+- Fix: the op and ac runs drive the macro's pins from DC sources.
+
+## settle passed with the OA's bias dead
+- Seen: a copy of wc_oa with the bias nfets' gates on VSSA, settle at ss, -40 C: OUT stayed high in range TF, so
+  the old bench (time to whichever rail OUT ended on) printed a pass; VOUT sat at 0.357 V, not its operating point
+  (0.591 V).
+- Fix: settle times OUT to the expected rail's band and checks VOUT in the high case against the upper root of F;
+  the same copy then read the whole wait (8.5 us) at -40, 25 and 125 C.
+
+## The code bench spent most of its time on the clock
+- Seen: code at tt took 46 s of CPU, 85 % of it in the clock path (PULSE corners restart the time step; two
+  buffer stages).
+- Fix: the clock is a sine through a kit inverter (about 350 ps edges): 18 s, same figures.
