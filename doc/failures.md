@@ -106,3 +106,50 @@ Each entry names what was run (schematic unless said otherwise) and what was cha
 - Seen: code at tt took 46 s of CPU, 85 % of it in the clock path (PULSE corners restart the time step; two
   buffer stages).
 - Fix: the clock is a sine through a kit inverter (about 350 ps edges): 18 s, same figures.
+
+## OA bias: a threshold-referenced bias did not fit 1.62 V
+- Seen: a self-biased bias of an nfet follower over a threshold nfet with a triode nfet resistor (scratch bench, OA
+  alone, tt 25 C): 1.09 uA at 1.62 V against 0.64 uA at 1.8 V, a node at the rail; at -40 C railed at every supply.
+- Cause: a pfet diode (about 1.0 V), a VGS and a drain voltage stacked do not fit in 1.62 V.
+- Fix: beta multipliers with the resistor at the bottom of the stack (wc_oa's cores A and B).
+
+## OA: one bias for everything oscillated when cold
+- Seen: one MOS-resistor bias core, the first cut's nulling nfet (L 15, gate VDDA) and 0.5 pF; a copy of the stab
+  bench at ss, 1.62 V, -40 C with the knob-0 die: crossover 29 MHz, no phase margin; the search at tt read +335 mV
+  because the high state oscillated.
+- Cause: the pair's gm doubled when cold, and above the nulling zero the OA's gain flattens at gm1 Rz.
+- Fix: the tail from a constant-gm core (core A, kit resistor); a smaller nulling resistance.
+
+## OA: mirror of long units lost the high state at ff
+- Seen: mirror units W 1 L 16: a release at ff, 1.98 V, 125 C collapsed, and stab at ff found no high state up to
+  +512 mV in range ST.
+- Cause: the mirror's node is slow (large gate area, small gm).
+- Fix: units W 2 L 8 (input-referred offset 0.99 mV instead of 0.83).
+
+## OA: nulling nfet reached megohms at ff
+- Seen: nulling nfet W 1 L 3 with its gate at VDDA, stab at ff, 1.62 V, 125 C: 18 to 22 deg, and the +384 mV
+  search die oscillated.
+- Cause: with the knob raising its threshold the nfet's resistance reached megohms.
+- Fix: a kit res_high_po of about 60 kOhm.
+
+## OA: core B's start-up kick lifted VOUT at power-up
+- Seen: kick nfet W 0.42 L 1, noforce at sf, 25 C with HOLD released with PD: VOUT peak 88 to 97 mV (R9 asks
+  < 0.1 V).
+- Cause: the kick pulled PB to 0.53 V and the output pfet burst.
+- Fix: kick at L 10: 12 to 17 mV.
+
+## OA: core A started too slowly when hot
+- Seen: core A started by a constant injection of about 1/80 of core B, start-up at ss, 1.62 V, 125 C: up to
+  4.4 us against T_PU = 2 us.
+- Fix: a current comparator against a small copy of core B: 0.4 us or less at every section, -40 and 125 C.
+
+## OA: bias units as one nf device followed the knob
+- Seen: the bias cores' eight K units as one nf=8 device, stab at ss and ff: the second stage's current fell from
+  39 to 16.8 uA at ss and rose from 27.7 to 38.6 uA at ff.
+- Cause: the knob shifts a wide nf device by another geometry factor than the unit diode.
+- Fix: K as eight unit instances.
+
+## OA: a 1.2 pF Miller capacitor missed the settle row
+- Seen: MIM 24 x 24 um (about 1.2 pF), settle at tt: 5.06 us against 5 us.
+- Fix: 22 x 22 um (about 1 pF) with the 60 kOhm nulling resistor: 4.65 us, phase margin 60.5 to 74.5 deg (stab at
+  tt, ss, sf, ff).
