@@ -83,9 +83,9 @@ REVIEW_RUNS := doc/runs/r1_drift.txt doc/runs/r2_loopop.txt doc/runs/r4_collapse
                doc/runs/r7_force.txt doc/runs/r9_noforce.txt doc/runs/r11_sign.txt
 review-runs: $(REVIEW_RUNS)
 
-# R1: the switching points at tt, 20, 25 and 30 C (drift against the die, mV/K)
+# R1: the switching points at tt, ss and ff, 20, 25 and 30 C, 1.62 V (drift against the die, mV/K)
 doc/runs/r1_drift.txt: rtl venv
-	$(REC) $@ $(SIM) sw --corner tt --samples 0 --at vdd=1.8 --at temp=20,25,30
+	$(REC) $@ $(SIM) sw --corner tt,ss,ff --samples 0 --at vdd=1.62 --at temp=20,25,30
 # R2: I(M4), V3 and the V2 and V3 poles at the hump of the open loops
 doc/runs/r2_loopop.txt: rtl venv
 	$(REC) $@ $(SIM) loopop --corner tt
@@ -104,6 +104,27 @@ doc/runs/r9_noforce.txt: rtl venv
 # R11 and R6: the signs of the switching points at tt (sw_st_mv > 0 > sw_tf_mv) and one sw run's CPU time
 doc/runs/r11_sign.txt: rtl venv
 	$(REC) $@ $(SIM) sw --corner tt --samples 0 --at vdd=1.8 --at temp=25
+
+# --- recorded runs of tools/records.toml (the project's configuration with crossing corners and a
+# --- mismatch row for noforce): make records
+RSIM := signoff sim tools/records.toml
+CROSSINGS := x_ss_cold_low:-40 x_sf_cold_low:-40 x_ff_hot_low:125 x_fs_hot_low:125 x_ff_rc_high:125 x_ss_rc_low:-40
+NOFORCE_WORST ?= --corner sf --at temp=-40
+.PHONY: records
+records: doc/runs/crossings.txt doc/runs/noforce_mismatch.txt doc/runs/centre.txt doc/runs/r1_drift.txt
+# each block's shortest benches (settle: core, forcer and Schmitt; stab: the loop; noforce: start-up) once at
+# each crossing, at the crossing's own temperature
+doc/runs/crossings.txt: rtl venv
+	$(REC) $@ sh -c 'for x in $(CROSSINGS); do c=$${x%%:*}; t=$${x#*:}; \
+	  $(RSIM) settle stab noforce --corner $$c --at temp=$$t --out build/records/$$c; done'
+# no false high on 30 mismatch samples at noforce's worst corner of the nominal runs (design review D4)
+doc/runs/noforce_mismatch.txt: rtl venv
+	$(REC) $@ $(RSIM) noforce --samples 30 $(NOFORCE_WORST)
+# each range's mismatch mean against its nominal point and its window's middle, tt, 1.62 V (design review W1)
+doc/runs/centre.txt: rtl venv
+	$(REC) $@ sh -c '$(SIM) sw --corner tt --samples 0 --at vdd=1.62 --at temp=25 --out build/centre/nominal; \
+	  $(SIM) sw --corner tt --samples 30 --at vdd=1.62 --at temp=25 --out build/centre/mismatch; \
+	  python3 tools/centre.py build/centre/nominal build/centre/mismatch'
 
 # --- sensitivity tables: each core transistor group's threshold shifted alone (bench sens), with the sigma
 # --- of a 30-sample sw run beside the root sum; tt, 1.62 V, 25 C. The first cut's table runs today's
