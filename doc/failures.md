@@ -153,3 +153,37 @@ Each entry names what was run (schematic unless said otherwise) and what was cha
 - Seen: MIM 24 x 24 um (about 1.2 pF), settle at tt: 5.06 us against 5 us.
 - Fix: 22 x 22 um (about 1 pF) with the 60 kOhm nulling resistor: 4.65 us, phase margin 60.5 to 74.5 deg (stab at
   tt, ss, sf, ff).
+
+## Narrow loops: the release from force collapsed slow dies at 1.98 V
+- Seen: a trial of the lever (M1, M4, M5 as 120 narrow instances, loop currents about seven times lower) with the
+  OA's output pfet as the only force: sw at tt +10.2 / -8.0 mV at 1.62 V against +16.5 / -5.0 mV at 1.98 V; the
+  reference loop ran at 3 nA and could not follow VOUT down from the forced 1.37 to 1.45 V.
+- Attempts (transients and sw at tt, schematic): a clamp forcer (an nfet diode during FORCE) forced VOUT to 0.80 to
+  0.94 V, but after release the output pfet pushed VOUT to 1.3 V while the OA's N1 recovered, and a delayed clamp
+  release wound the OA up: dies collapsed at both supplies. A ramped boost (an extra M2 part switched by a ramp)
+  held at 1.98 V, but dies near the point took 10 to 40 us to collapse (sw +0.14 against an open-loop +11.8 mV).
+  Feedforward capacitors from VOUT to V1 or V2 (0.2 to 0.8 pF) still collapsed; one to V2 left stab at 40 deg. A
+  supply-independent ramp (a diode-referenced gate and a clamp on REL) still followed VDDA.
+- Cause: VOUT falls from the forced level through the upper point faster than the weakly biased loop nodes follow;
+  F dips below zero during the fall.
+- Fix: a soft release in wc_core: XREL ties V1 to V2 while FORCE is high and its gate ramps off in about 1 us, so
+  the OA first sees F = 0 and then a growing share of it. The loops' current was raised without more instances: a
+  stronger M2 lowers V1 to about 0.17 V and puts 0.4 to 1 uA through M1; the V3 stack is one wide M5 over M6.
+
+## Narrow loops: collapse time set by the sense loop's current
+- Seen: collapse of a die 4 knob mV past its point (transients, tt): over 30 us for the 120-instance trial, 9.3 us
+  with five times M1, 1.46 us with everything five times, 2.2 us with 100 M1 instances and a ten times wider
+  M5/M6 stack.
+- Fix: the current per M1 instance raised four to twenty times by a lower V1 (above), at no cost in instances.
+
+## Narrow loops: a weak M3 let V2 fall to zero at a high VOUT
+- Seen: M3 with V2 at 0.15 V at the hump: sw +23 / -3.9 mV (1.62 V), +42 / +11 mV (1.98 V).
+- Fix: a stronger M3 (W 5 L 17) and a higher V3.
+
+## Release ramp: W 0.42 L 20 had no operating point at ss
+- Seen: sw at ss failed (NaN) with the ramp's pull-down nfets W 0.42 L 20.
+- Fix: W 0.5 L 20 (the geometry passes `make geomcheck`).
+
+## Narrow loops: fewer instances missed the sigma
+- Seen: 40 + 40 instances: sw sigma 1.9 / 1.62 mV (10 samples); open-loop runs of 45 samples found no split of the
+  area between M1 and M4 below about 1.2 mV; 48 + 48 gave 1.13 / 1.16 mV (sw, 10 samples, tt, 1.62 V).
