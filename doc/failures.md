@@ -75,3 +75,115 @@ Each entry names what was run (schematic unless said otherwise) and what was cha
   finger, so the mirror ratio was no longer 51.
 - Fix: one instance with nf=51 (the model bins on the 4 um finger), and likewise nf=8 for the tail; the
   switching points came back to the 51-finger figures, and a code run took about a third less CPU.
+
+## Schmitt loads stopped the ss section's model check
+- Seen: `make geomcheck` (every geometry of cells/ at an op in the kit's tt, ss, ff, sf and fs sections, -40, 25
+  and 125 C): pfet_01v8 W 0.42 L 20 stops with "Pclm = -0.00102 is not positive" in ss; the configuration had hidden
+  it with ng_nomodcheck, so every ss row simulated a bad parameter.
+- Fix: ng_nomodcheck removed; the Schmitt's main load is eight W 0.42 L 15 in series (thresholds within 1 mV).
+
+## Benches that read device names stopped on split devices
+- Seen: with M1 split into instances, sw stopped with "no such device m.xdut.xcore.xsense.xm1" (its same-die check
+  read M1's delvto), and stab edited the line "XOA V2 V1 VOUT" that a flat extracted wc_core does not have.
+- Fix: sw reads a probe nfet of the bench's own; stab flattens wc_core and breaks the loop at the OA's output by
+  nets (benches/wcnet.py); `make flat-check` runs sw, stab and settle on a hand-written extraction-like wc_core
+  with renumbered devices and prints the schematic's figures.
+
+## stab's operating point fell to the zero state at ss, -40 C
+- Seen: stab at ss, the case at a 4 mV hump: the op went through gmin stepping to VOUT 2.3 mV while the settled
+  transient sat at 0.613 V.
+- Cause: the kit buffers' inner nodes had no nodeset.
+- Fix: the op and ac runs drive the macro's pins from DC sources.
+
+## settle passed with the OA's bias dead
+- Seen: a copy of wc_oa with the bias nfets' gates on VSSA, settle at ss, -40 C: OUT stayed high in range TF, so
+  the old bench (time to whichever rail OUT ended on) printed a pass; VOUT sat at 0.357 V, not its operating point
+  (0.591 V).
+- Fix: settle times OUT to the expected rail's band and checks VOUT in the high case against the upper root of F;
+  the same copy then read the whole wait (8.5 us) at -40, 25 and 125 C.
+
+## The code bench spent most of its time on the clock
+- Seen: code at tt took 46 s of CPU, 85 % of it in the clock path (PULSE corners restart the time step; two
+  buffer stages).
+- Fix: the clock is a sine through a kit inverter (about 350 ps edges): 18 s, same figures.
+
+## OA bias: a threshold-referenced bias did not fit 1.62 V
+- Seen: a self-biased bias of an nfet follower over a threshold nfet with a triode nfet resistor (scratch bench, OA
+  alone, tt 25 C): 1.09 uA at 1.62 V against 0.64 uA at 1.8 V, a node at the rail; at -40 C railed at every supply.
+- Cause: a pfet diode (about 1.0 V), a VGS and a drain voltage stacked do not fit in 1.62 V.
+- Fix: beta multipliers with the resistor at the bottom of the stack (wc_oa's cores A and B).
+
+## OA: one bias for everything oscillated when cold
+- Seen: one MOS-resistor bias core, the first cut's nulling nfet (L 15, gate VDDA) and 0.5 pF; a copy of the stab
+  bench at ss, 1.62 V, -40 C with the knob-0 die: crossover 29 MHz, no phase margin; the search at tt read +335 mV
+  because the high state oscillated.
+- Cause: the pair's gm doubled when cold, and above the nulling zero the OA's gain flattens at gm1 Rz.
+- Fix: the tail from a constant-gm core (core A, kit resistor); a smaller nulling resistance.
+
+## OA: mirror of long units lost the high state at ff
+- Seen: mirror units W 1 L 16: a release at ff, 1.98 V, 125 C collapsed, and stab at ff found no high state up to
+  +512 mV in range ST.
+- Cause: the mirror's node is slow (large gate area, small gm).
+- Fix: units W 2 L 8 (input-referred offset 0.99 mV instead of 0.83).
+
+## OA: nulling nfet reached megohms at ff
+- Seen: nulling nfet W 1 L 3 with its gate at VDDA, stab at ff, 1.62 V, 125 C: 18 to 22 deg, and the +384 mV
+  search die oscillated.
+- Cause: with the knob raising its threshold the nfet's resistance reached megohms.
+- Fix: a kit res_high_po of about 60 kOhm.
+
+## OA: core B's start-up kick lifted VOUT at power-up
+- Seen: kick nfet W 0.42 L 1, noforce at sf, 25 C with HOLD released with PD: VOUT peak 88 to 97 mV (R9 asks
+  < 0.1 V).
+- Cause: the kick pulled PB to 0.53 V and the output pfet burst.
+- Fix: kick at L 10: 12 to 17 mV.
+
+## OA: core A started too slowly when hot
+- Seen: core A started by a constant injection of about 1/80 of core B, start-up at ss, 1.62 V, 125 C: up to
+  4.4 us against T_PU = 2 us.
+- Fix: a current comparator against a small copy of core B: 0.4 us or less at every section, -40 and 125 C.
+
+## OA: bias units as one nf device followed the knob
+- Seen: the bias cores' eight K units as one nf=8 device, stab at ss and ff: the second stage's current fell from
+  39 to 16.8 uA at ss and rose from 27.7 to 38.6 uA at ff.
+- Cause: the knob shifts a wide nf device by another geometry factor than the unit diode.
+- Fix: K as eight unit instances.
+
+## OA: a 1.2 pF Miller capacitor missed the settle row
+- Seen: MIM 24 x 24 um (about 1.2 pF), settle at tt: 5.06 us against 5 us.
+- Fix: 22 x 22 um (about 1 pF) with the 60 kOhm nulling resistor: 4.65 us, phase margin 60.5 to 74.5 deg (stab at
+  tt, ss, sf, ff).
+
+## Narrow loops: the release from force collapsed slow dies at 1.98 V
+- Seen: a trial of the lever (M1, M4, M5 as 120 narrow instances, loop currents about seven times lower) with the
+  OA's output pfet as the only force: sw at tt +10.2 / -8.0 mV at 1.62 V against +16.5 / -5.0 mV at 1.98 V; the
+  reference loop ran at 3 nA and could not follow VOUT down from the forced 1.37 to 1.45 V.
+- Attempts (transients and sw at tt, schematic): a clamp forcer (an nfet diode during FORCE) forced VOUT to 0.80 to
+  0.94 V, but after release the output pfet pushed VOUT to 1.3 V while the OA's N1 recovered, and a delayed clamp
+  release wound the OA up: dies collapsed at both supplies. A ramped boost (an extra M2 part switched by a ramp)
+  held at 1.98 V, but dies near the point took 10 to 40 us to collapse (sw +0.14 against an open-loop +11.8 mV).
+  Feedforward capacitors from VOUT to V1 or V2 (0.2 to 0.8 pF) still collapsed; one to V2 left stab at 40 deg. A
+  supply-independent ramp (a diode-referenced gate and a clamp on REL) still followed VDDA.
+- Cause: VOUT falls from the forced level through the upper point faster than the weakly biased loop nodes follow;
+  F dips below zero during the fall.
+- Fix: a soft release in wc_core: XREL ties V1 to V2 while FORCE is high and its gate ramps off in about 1 us, so
+  the OA first sees F = 0 and then a growing share of it. The loops' current was raised without more instances: a
+  stronger M2 lowers V1 to about 0.17 V and puts 0.4 to 1 uA through M1; the V3 stack is one wide M5 over M6.
+
+## Narrow loops: collapse time set by the sense loop's current
+- Seen: collapse of a die 4 knob mV past its point (transients, tt): over 30 us for the 120-instance trial, 9.3 us
+  with five times M1, 1.46 us with everything five times, 2.2 us with 100 M1 instances and a ten times wider
+  M5/M6 stack.
+- Fix: the current per M1 instance raised four to twenty times by a lower V1 (above), at no cost in instances.
+
+## Narrow loops: a weak M3 let V2 fall to zero at a high VOUT
+- Seen: M3 with V2 at 0.15 V at the hump: sw +23 / -3.9 mV (1.62 V), +42 / +11 mV (1.98 V).
+- Fix: a stronger M3 (W 5 L 17) and a higher V3.
+
+## Release ramp: W 0.42 L 20 had no operating point at ss
+- Seen: sw at ss failed (NaN) with the ramp's pull-down nfets W 0.42 L 20.
+- Fix: W 0.5 L 20 (the geometry passes `make geomcheck`).
+
+## Narrow loops: fewer instances missed the sigma
+- Seen: 40 + 40 instances: sw sigma 1.9 / 1.62 mV (10 samples); open-loop runs of 45 samples found no split of the
+  area between M1 and M4 below about 1.2 mV; 48 + 48 gave 1.13 / 1.16 mV (sw, 10 samples, tt, 1.62 V).
