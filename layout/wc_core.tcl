@@ -181,7 +181,7 @@ proc outline {rects} {
 
 file mkdir $out
 cd $out
-foreach f [glob -nocomplain *.mag *.ext] { file delete $f }
+foreach f [glob -nocomplain *.mag *.ext wc_core.gds wc_core.spice] { file delete $f }
 
 # ---- device cells --------------------------------------------------------------------------------------------------
 # One cell per geometry, drawn by the kit's generator and read back: outline and terminal places (cell um).
