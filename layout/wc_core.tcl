@@ -374,8 +374,9 @@ foreach {row kind dummies maxn} $rows {
             set block [expr {2 * [llength [dict get $rowunits $row]]}]
         }
         set groups [grouped $piece $block $type $body]
-        if {$block > 1 && [tcl::mathfunc::max {*}[lmap g $groups {groupwidth $g}]] > $tap_every} {
-            # blocks too wide for the latch-up rule: a tap may stand between any two units
+        if {$block > 1 && [tcl::mathfunc::max {*}[lmap g $groups {groupwidth $g}]] > 2 * $tap_every} {
+            # blocks too wide for the latch-up rule (a block's middle more than tap_every from its taps): a tap
+            # may stand between any two units
             set groups [grouped $piece 1 $type $body]
         }
         if {$dummies} {
