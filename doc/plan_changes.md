@@ -52,4 +52,8 @@ These follow the review of the first cut (its findings V1 to V8) and the plan's 
    its cases by the hump of F (4 and 18 mV) and adds the corner's own die where it reads high, and breaks the loop
    by nets on a flattened wc_core; settle is a command bench that times OUT to the expected rail and, at -40 and
    125 C, places the die between that temperature's switching points.
-6. The core is drawn (layout/wc_core.tcl) and every row that says "extracted core" simulates its extraction.
+6. The core is drawn (layout/wc_core.tcl: rows of units from the kit's generators, the M1 and M4 instances in
+   AB BA blocks in one row between dummies, the OA's pair ABBA ABBA in its own well over its mirror, the MIMs
+   apart; outline 145 x 176 um) and every row that says "extracted core" simulates its extraction. Extracted
+   wiring: VOUT 415 fF, V1 110 fF, V2 96 fF, V3 131 fF (the first cut's estimates were 10 to 20 fF). Devices
+   drawn with fingers extract as one device a finger, so the schematic writes them as separate instances.
