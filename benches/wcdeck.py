@@ -174,15 +174,19 @@ class Sequence:
 
 
 def run_ngspice(deck_path, log_path):
-    """Run ngspice in batch mode in the deck's folder; fail on a non-zero exit or an error line."""
+    """Run ngspice in batch mode in the deck's folder; fail on a non-zero exit or an error line.
+    Standard output goes to log_path and is returned for parsing; standard error (ngspice's notes, such
+    as gmin stepping, which can land inside an echoed line) goes to log_path with .err added."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log_path, "w") as log:
+    err_path = Path(str(log_path) + ".err")
+    with open(log_path, "w") as log, open(err_path, "w") as err:
         proc = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
-                              stdout=log, stderr=subprocess.STDOUT)
+                              stdout=log, stderr=err)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = Path(log_path).read_text(errors="replace")
-    bad = [l for l in text.splitlines()
+    both = text + "\n" + err_path.read_text(errors="replace")
+    bad = [l for l in both.splitlines()
            if re.search(r"\berror\b|fatal|singular matrix|timestep too small", l, re.I)
            and "may_fail" not in l]
     if proc.returncode != 0 or bad:
