@@ -80,7 +80,7 @@ test: pytest seq-test signoff
 SIM := signoff sim signoff/weighcorner.toml
 REC := tools/record.sh
 REVIEW_RUNS := doc/runs/r1_drift.txt doc/runs/r2_loopop.txt doc/runs/r4_collapse.txt doc/runs/r5_wait2x.txt \
-               doc/runs/r7_force.txt doc/runs/r9_noforce.txt doc/runs/r11_sign.txt
+               doc/runs/r7_force.txt doc/runs/r9_noforce.txt doc/runs/r11_sign.txt doc/runs/sw_order.txt
 review-runs: $(REVIEW_RUNS)
 
 # R1: the switching points at tt, ss and ff, 20, 25 and 30 C, 1.62 V (drift against the die, mV/K)
@@ -101,6 +101,13 @@ doc/runs/r7_force.txt: rtl venv
 # R9: power-up without force at sf and ss, -40, 25 and 125 C
 doc/runs/r9_noforce.txt: rtl venv
 	$(REC) $@ sh -c '$(SIM) noforce --corner sf --at temp=-40,25,125; $(SIM) noforce --corner ss --at temp=-40,25,125'
+# sw runs range ST's points straight after power-up; the sequencer runs range TF's try first. Both orders, with a
+# 0.01 mV bracket, at tt and ss, 1.62 and 1.98 V, 25 C, nominal and three samples: range ST's points must agree.
+SW_ORDER_RUN = $(SIM) sw --corner tt,ss --at vdd=1.62,1.98 --at temp=25 -j 3
+doc/runs/sw_order.txt: rtl venv
+	$(REC) $@ sh -c 'for o in alone sequencer; do for n in 0 3; do \
+	  WC_SW_ORDER=$$o WC_SW_BRACKET=0.01 $(SW_ORDER_RUN) --samples $$n --out build/sw_order/$$o/s$$n; done; done; \
+	  $(PY) tools/swcompare.py build/sw_order/sequencer build/sw_order/alone'
 # R11 and R6: the signs of the switching points at tt (sw_st_mv > 0 > sw_tf_mv) and one sw run's CPU time
 doc/runs/r11_sign.txt: rtl venv
 	$(REC) $@ $(SIM) sw --corner tt --samples 0 --at vdd=1.8 --at temp=25
