@@ -34,7 +34,7 @@ CLASSIFY_C = (20.0, 30.0)
 BAND = 0.1            # of VDDA
 VOUT_TOL = 0.1        # V, settled VOUT against the upper root of F
 HEADROOM = 0.2        # V below VDDA
-TSTEP = 20e-9
+TSTEP = 20e-9         # largest step too: 50 ns moved t_us by 23 ns (tt, -40 C, schematic)
 RNAME = {0: "tf", 1: "st"}
 
 

@@ -44,6 +44,7 @@ KNOB = wchump.KNOB
 HUMPS_MV = (4.0, 18.0)       # placed cases: the first cut's 8 and 36 knob mV at h = 0.51
 T_SETTLE = 30e-6             # settling time after release for the cases' operating points
 TSTEP = 100e-9               # transient step of the settling runs
+TMAX = 50e-9                 # their largest step, the sw bench's (by default a fiftieth of the kept last 1 us)
 V_HIGH = 0.4                 # VOUT above this: the high state
 HEADROOM = 0.2               # VOUT must stay below VDDA - 0.2 V (not railed)
 OP_AGREE = 0.02              # operating point and settled transient must agree within 20 mV
@@ -87,7 +88,7 @@ def settle_deck(c, netlist, cases, seq):
         lines += [f"alterparam wc_range = {case['range']}",
                   f"alterparam {KNOB} = {case['knob_mv'] / 1000:.7f}",
                   "reset",
-                  f"tran {TSTEP:.6g} {t_end:.9g} {t_end - 1e-6:.9g}",
+                  f"tran {TSTEP:.6g} {t_end:.9g} {t_end - 1e-6:.9g} {TMAX:.6g}",
                   f"write settle{k}.raw"]
     return "\n".join(lines + [".endc", ".end", ""])
 

@@ -27,13 +27,17 @@ V_LO = 0.3           # V: the sweep's lower end, above the zero state's basin
 HEADROOM = 0.2       # V: the sweep's upper end below VDDA
 V_STEP = 0.02        # V: the hump is the parabola's vertex through the largest sample and its neighbours
                      # (within 0.01 mV of a 5 mV sweep's maximum at tt, first cut)
+WINDOW = 0.1        # V: a search's later sweeps cover the hump's last VOUT +-0.1 V (11 points, not 66)
 HUMP_TOL_MV = 0.02   # |hump - target| at which a search stops
 KNOB_LIMIT_MV = 512.0
 MAX_EVALS = 40
 
 
 def deck_head(c, netlist_path, title):
-    """Title, models, the netlist, wc_core with ideal DC pins (the sweep is DC) and VOUT a source."""
+    """Title, models, the netlist, wc_core with ideal DC pins (the sweep is DC) and VOUT a source. PD is high:
+    the OA's inputs load V1 and V2 with gates alone either way, and with its bias cut the OA, whose output the
+    source holds, does not rail and swing across each zero of F, which cost every sweep point a gmin stepping
+    (the hump and its knob agree within 0.001 mV, at half the CPU)."""
     text = Path(netlist_path).read_text()
     call = wcnet.core_call(text, {"vout": "vout", "v1": "v1", "v2": "v2", "range": "range", "pd": "pd",
                                   "hold": "hold", "force": "force", "vdda": "vdda", "vssa": "vssa"})
@@ -44,7 +48,7 @@ def deck_head(c, netlist_path, title):
 .param wc_range=0
 VDDA vdda 0 {vdd}
 VSSA vssa 0 0
-VPD pd 0 0
+VPD pd 0 {vdd}
 VHOLD hold 0 0
 VFORCE force 0 0
 VRANGE range 0 {{wc_range*{vdd}}}
@@ -74,27 +78,58 @@ let hs_p = 0
 let hs_q = 0
 let hs_k0 = 0
 let hs_k1 = 0
+let hs_full = 1
+let hs_vh = 0
+let hs_pass = 0
+let hs_redo = 0
+let hs_wide = 0
+let hs_wlo = 0
+let hs_whi = 0
 """
 
 
 def _evaluate(c, tag):
-    """Control lines: hump at knob hs_x (mV) into hs_h (mV), hs_f = hs_h - hs_t; the sweep to hump_<tag>.raw."""
+    """Control lines: hump at knob hs_x (mV) into hs_h (mV), hs_f = hs_h - hs_t; the sweep to hump_<tag>.raw.
+    With hs_full = 1 the sweep covers V_LO to VDDA - HEADROOM; with hs_full = 0 (a search's later points) only
+    the grid points within WINDOW of the last hump's VOUT (hs_vh), and again the whole sweep when the largest F
+    lies at a window's end that is not the sweep's."""
     hi = c["vdd"] - HEADROOM
     return f"""  let hs_xv = hs_x / 1000
   set hs_kstr = "$&hs_xv"
   alterparam {KNOB} = $hs_kstr
   reset
-  dc VOUTD {V_LO} {hi:.4f} {V_STEP}
-  let hs_fv = (v(v2) - v(v1)) * 1000
-  let hs_m = length(hs_fv)
-  let hs_i = 0
-  let hs_j = 1
-  while hs_j lt hs_m
-    if hs_fv[hs_j] gt hs_fv[hs_i]
-      let hs_i = hs_j
+  let hs_pass = 0
+  let hs_redo = 1
+  while hs_redo
+    if (hs_full eq 1) or (hs_pass gt 0)
+      dc VOUTD {V_LO} {hi:.4f} {V_STEP}
+      let hs_wide = 1
+    else
+      let hs_wlo = {V_LO} + {V_STEP} * floor((hs_vh - {WINDOW} - {V_LO}) / {V_STEP} + 0.5)
+      let hs_whi = hs_wlo + {2 * WINDOW}
+      if hs_wlo lt {V_LO}
+        let hs_wlo = {V_LO}
+      end
+      if hs_whi gt {hi:.4f}
+        let hs_whi = {hi:.4f}
+      end
+      dc VOUTD $&hs_wlo $&hs_whi {V_STEP}
+      let hs_wide = 0
     end
-    let hs_j = hs_j + 1
+    let hs_fv = (v(v2) - v(v1)) * 1000
+    let hs_m = length(hs_fv)
+    let hs_i = 0
+    let hs_j = 1
+    while hs_j lt hs_m
+      if hs_fv[hs_j] gt hs_fv[hs_i]
+        let hs_i = hs_j
+      end
+      let hs_j = hs_j + 1
+    end
+    let hs_redo = (hs_wide eq 0) and (((hs_i eq 0) and (hs_wlo gt {V_LO + V_STEP / 2})) or ((hs_i eq hs_m - 1) and (hs_whi lt {hi - V_STEP / 2:.4f})))
+    let hs_pass = hs_pass + 1
   end
+  let hs_vh = v(vout)[hs_i]
   let hs_h = hs_fv[hs_i]
   if (hs_i gt 0) and (hs_i lt hs_m - 1)
     let hs_p = hs_fv[hs_i - 1]
@@ -103,6 +138,7 @@ def _evaluate(c, tag):
   end
   let hs_f = hs_h - hs_t
   let hs_n = hs_n + 1
+  let hs_full = 0
   write hump_{tag}.raw v(vout) v(v1) v(v2)
 """
 
@@ -115,6 +151,7 @@ def eval_block(c, tag, rng, knob):
 alterparam wc_range = {rng}
 let hs_t = 0
 let hs_n = 0
+let hs_full = 1
 let hs_x = {knob}
 {_evaluate(c, tag)}echo "HUMP {tag} $&hs_x $&hs_h $&hs_n"
 """
@@ -131,6 +168,7 @@ def search_block(c, tag, rng, target_mv, start, step_mv=16.0, keep=None):
 alterparam wc_range = {rng}
 let hs_t = {target_mv:.6f}
 let hs_n = 0
+let hs_full = 1
 let hs_d = {step_mv:.6f}
 let hs_x = {start}
 {ev}let hs_a = hs_x
