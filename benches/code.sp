@@ -5,7 +5,10 @@
 * input, whose output the sequencer samples through its own two-flop synchroniser.
 * The clock source is a 50 MHz sine into a kit inverter, which gives the sequencer real edges: a PULSE
 * source's four corners a cycle each restart the time step, and a buf_2's two fast stages cost many
-* iterations; the clock path took 85 % of this bench's CPU (46 s a run at tt, 1.8 V, schematic, 18 s now).
+* iterations. The clock's edges still set the time step: the bridge reads the clock only at time points,
+* so every edge must be resolved. A 2 ns largest step takes the edges without rejected steps, and KLU
+* factors the matrix faster than the default solver (a quarter less CPU, the same code and VOUT at the end
+* of each force within 0.1 mV at tt ss ff sf fs, 1.62 V, 25 C, schematic).
 * Prints: ok (1 when valid and both bits equal the corner's exp_st and exp_tf), code, bit_st, bit_tf,
 * valid, invalid, and VOUT at the end of each force (design review R7).
 .include cells/wc_analog.spice
@@ -54,10 +57,11 @@ VEXPST exp_st 0 {exp_st}
 VEXPTF exp_tf 0 {exp_tf}
 VHALF half 0 {vdd/2}
 
+.option klu
 .control
 save out xdut.vout pd_a hold_a force_a range_a code1 code0 valid invalid busy exp_st exp_tf half
 * the measurement ends about 20.5 us (start at 0.4 us, no second try)
-tran 10n 21u
+tran 2n 21u
 * VOUT at the end of each force (falling edge of force): R7 wants it well above the upper point
 meas tran t_f1 when v(force_a)=v(half) fall=1
 meas tran t_f2 when v(force_a)=v(half) fall=2
