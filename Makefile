@@ -60,12 +60,14 @@ geomcheck: venv
 	$(PY) tools/geomcheck.py
 
 # Design review V1: the command benches on a flat wc_core (devices renumbered, x1/n as x1_n) made from the schematic
-# by tools/run_flat.py; each pair of runs must print the same figures.
+# by tools/run_flat.py; each pair of runs must print the same figures. signoff sim's status also counts the rows
+# (a missed row, such as pm at tt, fails it), so the schematic run must only have printed its figures.
 FLAT_BENCHES := sw stab settle
 flat-check: rtl venv
 	@for b in $(FLAT_BENCHES); do \
-	  signoff sim signoff/weighcorner.toml $$b --corner tt --samples 0 --at temp=25 --out build/flat_check/$$b >/dev/null || exit 1; \
+	  signoff sim signoff/weighcorner.toml $$b --corner tt --samples 0 --at temp=25 --out build/flat_check/$$b >/dev/null; \
 	  d=$$(ls -d build/flat_check/$$b/spec/$$b/*/ | head -1); \
+	  grep -q '^cpu_s = ' $$d/command.log || { echo "flat-check: $$b printed no figures at tt"; exit 1; }; \
 	  echo "== $$b, schematic:"; grep ' = ' $$d/command.log; \
 	  echo "== $$b, flat:"; $(PY) tools/run_flat.py $$d benches/$$b.py build/flat_check/$$b.flat 2>/dev/null || exit 1; \
 	done

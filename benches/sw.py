@@ -17,7 +17,7 @@ cpu_s.
 
 Range ST's points power up and go straight to range ST's try. The sequencer runs range TF's try first, but
 range ST's switching point does not depend on it: with TF's try before each point (WC_SW_ORDER=sequencer,
-make doc/runs/sw_order.txt) ST's points moved by at most 0.006 mV, one bracket of that run, at tt and ss,
+make doc/runs/sw_order.txt) ST's points moved by at most 0.010 mV, one bracket of that run, at tt and ss,
 1.62 and 1.98 V, 25 C, nominal and three mismatch samples (schematic), and a point costs two thirds as much.
 """
 import os
