@@ -174,19 +174,23 @@ class Sequence:
 
 
 def run_ngspice(deck_path, log_path):
-    """Run ngspice in batch mode in the deck's folder; fail on a non-zero exit or an error line."""
+    """Run ngspice in batch mode in the deck's folder; fail on a non-zero exit or an error line. Its output goes
+    to log_path and its messages (stderr) to log_path with .err added: in one file, a message written while the
+    output was still buffered split an echoed result line (a gmin-stepping note inside "HUMP die0 ...", ff,
+    125 C). Returns the output's text, for the benches' echoed results, and the CPU time."""
+    err_path = Path(str(log_path) + ".err")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log_path, "w") as log:
-        proc = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
-                              stdout=log, stderr=subprocess.STDOUT)
+    with open(log_path, "w") as log, open(err_path, "w") as err:
+        proc = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, stdout=log, stderr=err)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = Path(log_path).read_text(errors="replace")
-    bad = [l for l in text.splitlines()
+    messages = err_path.read_text(errors="replace")
+    bad = [l for l in (text + "\n" + messages).splitlines()
            if re.search(r"\berror\b|fatal|singular matrix|timestep too small", l, re.I)
            and "may_fail" not in l]
     if proc.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed (exit {proc.returncode}); see {log_path}: "
+        raise BenchError(f"ngspice failed (exit {proc.returncode}); see {log_path} and {err_path.name}: "
                          + "; ".join(bad[:3]))
     return text, cpu
 
