@@ -183,6 +183,8 @@ def deck(c):
     head = stimulus(c, title, seq) if ORDER == "sequencer" else first_try_stimulus(c, title, seq)
     body = head + f"""* same-die probe: the bench's own nfet, last in the deck so that the DUT's draws do not move
 {PROBE}
+* KLU: the same points at about a fifth less CPU than the default solver
+.option klu
 .control
 save out
 setplot const
