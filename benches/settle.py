@@ -59,7 +59,8 @@ def tran_deck(c, seq, die_mv):
 .include {wcdeck.std_cells(c['dir'])}
 {wcdeck.macro()}
 {wcdeck.drivers(c['vdd'])}
-{seq.sources(c['vdd'])}.control
+{seq.sources(c['vdd'])}.option klu
+.control
 save out xdut.vout
 alterparam {wchump.KNOB} = {die_mv / 1000:.7f}
 reset

@@ -83,7 +83,7 @@ def settle_deck(c, netlist, cases, seq):
     t_end = tr["t_release"] + T_SETTLE
     src = seq.sources(c["vdd"]).replace(re.search(r"^VRANGE .*$", seq.sources(c["vdd"]), re.M).group(0),
                                         f"VRANGE range_s 0 {{wc_range*{c['vdd']}}}")
-    lines = [circuit(c, netlist, "high-state settling", src), ".control"]
+    lines = [circuit(c, netlist, "high-state settling", src), ".option klu", ".control"]
     for k, case in enumerate(cases):
         lines += [f"alterparam wc_range = {case['range']}",
                   f"alterparam {KNOB} = {case['knob_mv'] / 1000:.7f}",

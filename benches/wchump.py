@@ -37,7 +37,8 @@ def deck_head(c, netlist_path, title):
     """Title, models, the netlist, wc_core with ideal DC pins (the sweep is DC) and VOUT a source. PD is high:
     the OA's inputs load V1 and V2 with gates alone either way, and with its bias cut the OA, whose output the
     source holds, does not rail and swing across each zero of F, which cost every sweep point a gmin stepping
-    (the hump and its knob agree within 0.001 mV, at half the CPU)."""
+    (the hump and its knob agree within 0.001 mV, at half the CPU). The transients use KLU; these DC sweeps
+    stay on the default solver, as KLU took 2.4 times the CPU on them (stab at tt, schematic)."""
     text = Path(netlist_path).read_text()
     call = wcnet.core_call(text, {"vout": "vout", "v1": "v1", "v2": "v2", "range": "range", "pd": "pd",
                                   "hold": "hold", "force": "force", "vdda": "vdda", "vssa": "vssa"})
