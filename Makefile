@@ -62,12 +62,14 @@ geomcheck: venv
 	$(PY) tools/geomcheck.py
 
 # Design review V1: the command benches on a flat wc_core (devices renumbered, x1/n as x1_n) made from the schematic
-# by tools/run_flat.py; each pair of runs must print the same figures.
+# by tools/run_flat.py; each pair of runs must print the same figures. signoff sim's status also counts the rows
+# (a missed row, such as pm at tt, fails it), so the schematic run must only have printed its figures.
 FLAT_BENCHES := sw stab settle
 flat-check: rtl venv
 	@for b in $(FLAT_BENCHES); do \
-	  signoff sim signoff/weighcorner.toml $$b --corner tt --samples 0 --at temp=25 --out build/flat_check/$$b >/dev/null || exit 1; \
+	  signoff sim signoff/weighcorner.toml $$b --corner tt --samples 0 --at temp=25 --out build/flat_check/$$b >/dev/null; \
 	  d=$$(ls -d build/flat_check/$$b/spec/$$b/*/ | head -1); \
+	  grep -q '^cpu_s = ' $$d/command.log || { echo "flat-check: $$b printed no figures at tt"; exit 1; }; \
 	  echo "== $$b, schematic:"; grep ' = ' $$d/command.log; \
 	  echo "== $$b, flat:"; $(PY) tools/run_flat.py $$d benches/$$b.py build/flat_check/$$b.flat 2>/dev/null || exit 1; \
 	done
@@ -82,7 +84,7 @@ test: pytest seq-test signoff
 SIM := signoff sim signoff/weighcorner.toml
 REC := tools/record.sh
 REVIEW_RUNS := doc/runs/r1_drift.txt doc/runs/r2_loopop.txt doc/runs/r4_collapse.txt doc/runs/r5_wait2x.txt \
-               doc/runs/r7_force.txt doc/runs/r9_noforce.txt doc/runs/r11_sign.txt
+               doc/runs/r7_force.txt doc/runs/r9_noforce.txt doc/runs/r11_sign.txt doc/runs/sw_order.txt
 review-runs: $(REVIEW_RUNS)
 
 # R1: the switching points at tt, ss and ff, 20, 25 and 30 C, 1.62 V (drift against the die, mV/K)
@@ -103,6 +105,13 @@ doc/runs/r7_force.txt: rtl venv
 # R9: power-up without force at sf and ss, -40, 25 and 125 C
 doc/runs/r9_noforce.txt: rtl venv
 	$(REC) $@ sh -c '$(SIM) noforce --corner sf --at temp=-40,25,125; $(SIM) noforce --corner ss --at temp=-40,25,125'
+# sw runs range ST's points straight after power-up; the sequencer runs range TF's try first. Both orders, with a
+# 0.01 mV bracket, at tt and ss, 1.62 and 1.98 V, 25 C, nominal and three samples: range ST's points must agree.
+SW_ORDER_RUN = $(SIM) sw --corner tt,ss --at vdd=1.62,1.98 --at temp=25 -j 3
+doc/runs/sw_order.txt: rtl venv
+	$(REC) $@ sh -c 'for o in alone sequencer; do for n in 0 3; do \
+	  WC_SW_ORDER=$$o WC_SW_BRACKET=0.01 $(SW_ORDER_RUN) --samples $$n --out build/sw_order/$$o/s$$n; done; done; \
+	  $(PY) tools/swcompare.py build/sw_order/sequencer build/sw_order/alone'
 # R11 and R6: the signs of the switching points at tt (sw_st_mv > 0 > sw_tf_mv) and one sw run's CPU time
 doc/runs/r11_sign.txt: rtl venv
 	$(REC) $@ $(SIM) sw --corner tt --samples 0 --at vdd=1.8 --at temp=25
