@@ -78,7 +78,7 @@ signoff: rtl venv layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
 
-test: pytest seq-test signoff
+test: pytest seq-test geomcheck signoff
 
 # --- design-review runs, longer than CI holds; their outputs are committed under doc/runs/ --------
 SIM := signoff sim signoff/weighcorner.toml
