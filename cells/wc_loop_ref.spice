@@ -4,12 +4,15 @@
 * section III, eq. (3)). M4 is 48 separate minimum-width instances, like M1 in wc_loop_sense: its threshold raises
 * F, and the kit moves a narrow instance about twice as far as a wide one. M5, whose threshold raises F least, is
 * one wide device, so the V3 stack carries current for speed at no cost in instances.
+* V2 and V3 carry tens of nA, so their capacitive division sets their fast response: a coupling from VOUT
+* onto V2 above the DC slope of V2 puts a right-half-plane zero into the loop gain near the crossover, and
+* a V3 that overshoots its DC slope on a fast step holds a die high for microseconds after its collapse.
 .subckt wc_loop_ref VOUT V2 VSSA
 * V3 stack
 XM5 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=252 l=0.5 nf=36 ad=73.08 as=73.08 pd=504.6 ps=504.6 $ 36 fingers of 7 um: 27 times M6's W/L lifts V3 so that the 48 narrow M4 instances carry about 16 nA at the hump; wide (W/L 500), so that V3 is fast at no cost in instances
 XM6 V3 V3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=18.6 l=1 ad=5.394 as=5.394 pd=37.78 ps=37.78 $ 18.6 um^2 for matching (its threshold lowers F)
 * M3 diode
-XM3 VOUT VOUT V2 VSSA sky130_fd_pr__nfet_01v8 w=5 l=17 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ W/L 0.29 sets V2 about 0.17 V at the hump, equal to V1; 85 um^2 for matching
+XM3 VOUT VOUT V2 VSSA sky130_fd_pr__nfet_01v8 w=2.2 l=7.5 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ W/L 0.29 sets V2 about 0.17 V at the hump, equal to V1; 16.5 um^2, as its gate couples VOUT onto V2
 * M4, 48 narrow instances
 XM4 V2 V3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width for the knob's lever; 48 for 10 um^2 (matching)
 XM4_2 V2 V3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -60,7 +63,7 @@ XM4_46 V2 V3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 XM4_47 V2 V3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM4_48 V2 V3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * feedforward to V3
-XCFF V3 VOUT sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ about 0.4 pF: V3 follows a fast step of VOUT at once (two thirds of it; its slope in DC is about one half); top plate on V3
+XCFF V3 VOUT sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ about 0.17 pF: V3 follows a fast step of VOUT by a little more than its DC slope; top plate on V3
 * estimated wire loads
 CWV3 V3 VSSA 10f $ the 48 M4 gates
 CWV2 V2 VSSA 10f $ the 48 M4 drains

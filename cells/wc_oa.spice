@@ -9,7 +9,7 @@
 * PD high: PB and PA to VDDA (every pfet off), G2, SU and XA to VSSA, NS cut from VSSA, N1 to VDDA so
 *   the stage-2 nfets hold OUT at VSSA (R9). FORCE high: N1 to VSSA, stage 2 off (R7).
 * PD and FORCE are 0/VDDA logic levels, never both high. ad=as=W*0.29, pd=ps=2*W+0.58 (W in total).
-* Layout rows: pair XMIPD1 A B B A A B B A XMIPD2 (A = XMIP1..4, B = XMIN1..4);
+* Layout rows: pair XMIPD1 A B B A XMIPD2 (A = XMIP1/2, B = XMIN1/2);
 *   mirror XMMD1 A B B A XMMD2 (A = XMM1A/B, B = XMM2A/B).
 .subckt wc_oa INP INN OUT PD FORCE VDDA VSSA
 
@@ -73,14 +73,10 @@ XMPAU PA PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 XMT TAIL PA VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 6 units: 2 to 4 uA, gm flat
 
 * input pair
-XMIP1 N1 INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 4 units a side: 120 um^2 a side for offset
+XMIP1 N1 INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 2 units a side, 60 um^2 a side: a larger pair ties V2 to V1 above the crossover
 XMIP2 N1 INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMIP3 N1 INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMIP4 N1 INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMIN1 NM INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMIN2 NM INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMIN3 NM INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMIN4 NM INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMIPD1 TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ dummy, row end
 XMIPD2 TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ dummy, row end
 
