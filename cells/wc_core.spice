@@ -19,7 +19,7 @@ XOA V2 V1 VOUT PD FORCE VDDA VSSA wc_oa
 * Minimum width, L 0.5 for low leakage; XHV1 draws no static current (M1 and M2 are off at VOUT = 0).
 XHV1 VDDA HOLD V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHV2 V2 HOLD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Soft release: XREL ties V1 to V2 while FORCE is high; after FORCE falls REL ramps down in about 1 us, so the
+* Soft release: XREL ties V1 to V2 while FORCE is high; after FORCE falls REL ramps down in about 0.6 us, so the
 * OA first sees F = 0 and then a growing share of it, and brings VOUT down from the forced level to the upper
 * point without slewing past it. A free release left V1 and V2 behind VOUT and collapsed dies slow of the
 * switching point at 1.98 V. REL is at 0 outside a force, so XREL is off while the monitor decides.
@@ -28,11 +28,11 @@ XREL V1 REL V2 VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps
 XFIP FB FORCE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ FORCE inverter; L 1 for leakage in power-down
 XFIN FB FORCE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRP REL FB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges CREL to VDDA within 0.1 us of FORCE
-XRN1 REL FB RN1 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ four in series (L 80): about 0.5 uA, with CREL a ramp of about 1 V/us; W 0.5, as W 0.42 L 20 has no operating point in the kit's ss section
+XRN1 REL FB RN1 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ four in series (L 80): about 0.5 uA, with CREL a ramp of about 2 V/us; W 0.5, as W 0.42 L 20 has no operating point in the kit's ss section
 XRN2 RN1 FB RN2 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRN3 RN2 FB RN3 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRN4 RN3 FB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCREL REL VSSA sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF
+XCREL REL VSSA sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pF: a slower ramp holds VOUT at the forced level past 5 us at ss, 125 C
 CWREL REL VSSA 3f $ estimated wire load
 CWFB FB VSSA 3f $ estimated wire load
 * estimated wire loads between the blocks (replaced by extraction once the core is drawn)
