@@ -1,23 +1,19 @@
-* wc_forcer: force-up and hold-down of VOUT (weighcorner, first cut, schematic).
+* wc_forcer: force-up and hold-down of VOUT (weighcorner, schematic).
 * FORCE high: pfet MPF lifts VOUT to near VDDA; FORCE low keeps MPF off (its gate FB from the inverter
 * MPI/MNIA/MNIB, at VDDA). HOLD high: nfet MNH holds VOUT at 0.
 * Peak current is limited by slew, not by a weak pfet: the inverter's pull-down is starved (two long
 * nfets in series) and a kit MIM capacitor CM from FB to VOUT makes a Miller integrator, so VOUT rises at
 * about I(MNIA/MNIB)/CM; MPF itself is wide, so at the end of the pulse it sits in triode a few tens of
 * mV below VDDA while the loops draw up to about 30 uA. A single pfet cannot do both at every corner:
-* a size giving VOUT >= 1.45 V at ss 1.62 V -40 C has a 126 to 200 uA saturation current at ff 1.98 V.
-* Scratch benches (1.5 pF || 60 kOhm on VOUT, 0.5 us pulse, five sections x -40/25/125 C x 1.62/1.8/1.98 V):
-* VOUT at the end 1.52 to 1.93 V (within 0.1 V of VDDA at every point), peak 44 to 74 uA,
-* leakage 0.05 nA at ff 1.98 V 125 C, hold 23 mV against 25 uA at ss 1.62 V -40 C (schematic).
+* a size that lifts VOUT far enough at ss, 1.62 V, -40 C draws well over 100 uA at ff, 1.98 V.
 .subckt wc_forcer VOUT FORCE HOLD VDDA VSSA
 * inverter pull-up: FB to VDDA quickly at the end of the pulse and holds MPF off; L 0.5 for low leakage
 XMPI FB FORCE VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * starved inverter pull-down, two W 0.42 L 15 in series (about 2 to 4 uA): sets the slew of VOUT with CM;
-* L 20 gave no operating point in the kit's ss section at -40 C, so L 15 twice
+* L 15 twice, as L 20 has no operating point in the kit's ss section at -40 C
 XMNIA FB FORCE NI VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNIB NI FORCE VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Miller capacitor FB to VOUT, 7 x 7 um MIM (about 0.1 pF): 8 x 8 left VOUT at 1.41 V at ss 1.62 V 125 C; the peak
-* current (1.5 pF charging plus the loops) stays at or below 74 uA and VOUT is up in about 0.25 us
+* Miller capacitor FB to VOUT, 7 x 7 um MIM (about 0.1 pF): sets the slew of VOUT and so the peak current
 XCM FB VOUT sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 * force pfet: W 5 L 0.5 carries 25 uA at 0.1 V in triode at ss 1.62 V -40 C (about 7.4 uA/um);
 * L 0.5 keeps its off-leakage at 0.05 nA at ff 1.98 V 125 C (L 0.15 leaks tens of nA)
