@@ -172,7 +172,7 @@ layout: build/layout/wc_core.sch.spice
 # loads (the ideal C lines), which the drawn wiring replaces.
 build/layout/wc_core.sch.spice: $(CORE_CELLS)
 	@mkdir -p build/layout
-	cat $(CORE_CELLS) | grep -v -i '^[[:space:]]*\.include' | grep -v -i '^[[:space:]]*c' > $@
+	cat $(CORE_CELLS) | grep -v -i '^[[:space:]]*\.include' > $@
 
 # A picture of the drawn core (KLayout in batch mode, the kit's layer colours); committed as doc/wc_core_layout.png.
 layout-png: layout

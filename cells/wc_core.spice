@@ -33,10 +33,4 @@ XRN2 RN1 FB RN2 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.5
 XRN3 RN2 FB RN3 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRN4 RN3 FB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCREL REL VSSA sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pF: a slower ramp holds VOUT at the forced level past 5 us at ss, 125 C
-CWREL REL VSSA 3f $ estimated wire load
-CWFB FB VSSA 3f $ estimated wire load
-* estimated wire loads between the blocks (replaced by extraction once the core is drawn)
-CWV1 V1 VSSA 5f $ estimated wire load
-CWV2 V2 VSSA 5f $ estimated wire load
-CWVOUT VOUT VSSA 10f $ estimated wire load
 .ends wc_core

@@ -9,7 +9,42 @@
 * a V3 that overshoots its DC slope on a fast step holds a die high for microseconds after its collapse.
 .subckt wc_loop_ref VOUT V2 VSSA
 * V3 stack
-XM5 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=252 l=0.5 nf=36 ad=73.08 as=73.08 pd=504.6 ps=504.6 $ 36 fingers of 7 um: 27 times M6's W/L lifts V3 so that the 48 narrow M4 instances carry about 16 nA at the hump; wide (W/L 500), so that V3 is fast at no cost in instances
+XM5 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 36 instances of 7 um: 27 times M6's W/L lifts V3 so that the 48 narrow M4 instances carry about 16 nA at the hump; wide (W/L 500), so that V3 is fast at no cost in instances
+XM5_2 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_3 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_4 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_5 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_6 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_7 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_8 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_9 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_10 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_11 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_12 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_13 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_14 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_15 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_16 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_17 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_18 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_19 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_20 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_21 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_22 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_23 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_24 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_25 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_26 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_27 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_28 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_29 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_30 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_31 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_32 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_33 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_34 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_35 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM5_36 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XM6 V3 V3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=18.6 l=1 ad=5.394 as=5.394 pd=37.78 ps=37.78 $ 18.6 um^2 for matching (its threshold lowers F)
 * M3 diode
 XM3 VOUT VOUT V2 VSSA sky130_fd_pr__nfet_01v8 w=2.2 l=7.5 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ W/L 0.29 sets V2 about 0.17 V at the hump, equal to V1; 16.5 um^2, as its gate couples VOUT onto V2
@@ -64,7 +99,4 @@ XM4_47 V2 V3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 XM4_48 V2 V3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * feedforward to V3
 XCFF V3 VOUT sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ about 0.17 pF: V3 follows a fast step of VOUT by a little more than its DC slope; top plate on V3
-* estimated wire loads
-CWV3 V3 VSSA 10f $ the 48 M4 gates
-CWV2 V2 VSSA 10f $ the 48 M4 drains
 .ends wc_loop_ref

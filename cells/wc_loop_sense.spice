@@ -67,9 +67,4 @@ XSWB S2B RANGEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 * RANGE inverter
 XRIP RANGEB RANGE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, L 0.5 for low leakage
 XRIN RANGEB RANGE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* estimated wire loads
-CWS2A S2A VSSA 2f
-CWS2B S2B VSSA 2f
-CWRB RANGEB VSSA 3f
-CWM1 V1 VSSA 10f $ the 48 M1 sources
 .ends wc_loop_sense

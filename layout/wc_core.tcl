@@ -10,9 +10,9 @@ set devices {
     ln   M1     48  n  0.42  0.5   1   VOUT   VOUT   V1     VSSA
     ln   M4     48  n  0.42  0.5   1   V2     V3     VSSA   VSSA
     lw   SWA     1  n  4     0.5   1   S2A    VDDA   VSSA   VSSA
-    lw   M2A     1  n  2.5   20    1   V1     VOUT   S2A    VSSA
-    lw   M3      1  n  5     17    1   VOUT   VOUT   V2     VSSA
-    lw   M2B     1  n  3.8   19    1   V1     VOUT   S2B    VSSA
+    lw   M2A     1  n  2.62  20    1   V1     VOUT   S2A    VSSA
+    lw   M3      1  n  2.2   7.5   1   VOUT   VOUT   V2     VSSA
+    lw   M2B     1  n  4.43  19    1   V1     VOUT   S2B    VSSA
     lw   SWB     1  n  4     0.5   1   S2B    RANGEB VSSA   VSSA
     lw   M6      1  n  18.6  1     1   V3     V3     VSSA   VSSA
     lw   M5      1  n  252   0.5   36  VOUT   VOUT   V3     VSSA
@@ -46,8 +46,8 @@ set devices {
     on   MN1F    1  n  1     1     1   N1     FORCE  VSSA   VSSA
     om   MM1     2  n  2     8     1   NM     NM     NS     VSSA
     om   MM2     2  n  2     8     1   N1     NM     NS     VSSA
-    op   MIP     4  p  15    2     1   N1     V2     TAIL   TAIL
-    op   MIN     4  p  15    2     1   NM     V1     TAIL   TAIL
+    op   MIP     2  p  15    2     1   N1     V2     TAIL   TAIL
+    op   MIN     2  p  15    2     1   NM     V1     TAIL   TAIL
     pp   MPB     1  p  4     1     1   PB     PB     VDDA   VDDA
     pp   MPG     1  p  4     1     1   G      PB     VDDA   VDDA
     pp   MPS     1  p  4     1     1   G2     PB     VDDA   VDDA
@@ -68,8 +68,8 @@ set devices {
     rr   RA      1  r  0.35  135   1   SA     VSSA   VSSA   -
     rz   RZ      1  r  0.35  60    1   N1     NZ     VSSA   -
     cc   CC      1  c  22    22    1   NZ     VOUT   -      -
-    cc   CREL    1  c  20    20    1   REL    VSSA   -      -
-    cc   CFF     1  c  14    14    1   V3     VOUT   -      -
+    cc   CREL    1  c  12    12    1   REL    VSSA   -      -
+    cc   CFF     1  c  9     9     1   V3     VOUT   -      -
     cc   C1      1  c  8     8     1   N1     VSSA   -      -
 }
 
