@@ -59,10 +59,10 @@ XM1_46 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.121
 XM1_47 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM1_48 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * M2A, base part
-XM2A V1 VOUT S2A VSSA sky130_fd_pr__nfet_01v8 w=2.62 l=20 ad=0.76 as=0.76 pd=5.82 ps=5.82 $ W/L 0.131 places range ST; wide and long, 52 um^2, as its threshold lowers F
+XM2A V1 VOUT S2A VSSA sky130_fd_pr__nfet_01v8 w=2.32 l=20 ad=0.6728 as=0.6728 pd=5.22 ps=5.22 $ W/L 0.116 places range ST on the extracted core; 46 um^2, as its threshold lowers F
 XSWA S2A VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always-on series switch of M2A, matched to XSWB
 * M2B, range TF part
-XM2B V1 VOUT S2B VSSA sky130_fd_pr__nfet_01v8 w=4.43 l=19 ad=1.285 as=1.285 pd=9.44 ps=9.44 $ W/L 0.233: 1.78 times M2A, moves the switching point 15 mV towards ff
+XM2B V1 VOUT S2B VSSA sky130_fd_pr__nfet_01v8 w=4.72 l=19 ad=1.3688 as=1.3688 pd=10.02 ps=10.02 $ W/L 0.248: 2.1 times M2A, moves the switching point 15 mV towards ff
 XSWB S2B RANGEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series switch of M2B, on when RANGE = 0 (range TF)
 * RANGE inverter
 XRIP RANGEB RANGE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, L 0.5 for low leakage

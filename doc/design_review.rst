@@ -223,3 +223,123 @@ output is committed under ``doc/runs/``. Figures named here are schematic (trans
      - The force pulses (250 to 450 uA) add 7.5 to 15 uA to a measurement's mean current.
      - Kept: idd_active printed 26 uA at tt against 50 uA.
      - bench idd (row idd_active).
+   * - V1
+     - serious
+     - The first cut's loop devices were single wide instances; split into the instances a layout draws, the
+       switching points moved by up to 7.6 mV (the kit's delvto and bins depend on each instance's width), and the
+       benches read device names that a flat extracted netlist does not have.
+     - Fixed: every core device is written as the instance the layout draws (the narrow loop devices, every
+       finger of the wide devices and the OA's units); the core is drawn (layout/wc_core.tcl) and every bench
+       simulates its extraction. sw reads a probe device of its own; stab flattens wc_core and breaks the loop
+       at the OA's output by nets (benches/wcnet.py).
+     - ``make flat-check`` (sw, stab and settle on a hand-written extraction-like wc_core print the schematic's
+       figures); tests/test_wcnet.py; every row of ``signoff run signoff/weighcorner.toml`` on the extracted core.
+   * - V2
+     - serious
+     - The sigma of each switching point was 3.5 to 4.3 mV, the OA's offset 79 % of its variance, because the
+       knob moved F by only 0.51 per mV.
+     - Fixed by the lever (W1 to W6 below): the hump moves about 2.3 mV per knob mV; the OA's pair and mirror
+       were re-sized for their share. See the sensitivity tables for the shares.
+     - ``make sens`` (doc/runs/sens_first_cut.txt, doc/runs/sens.txt); rows margin_st, margin_tf.
+   * - V3
+     - serious
+     - Drift 2.3 mV/K: the 20 and 30 C rows failed at tt.
+     - Fixed by the same lever: sw at tt, 1.62 V printed 0.65 (range ST) and 0.59 mV/K (range TF) on the
+       schematic of the integrated loops.
+     - ``make doc/runs/r1_drift.txt`` (sw at tt, ss and ff, 20, 25 and 30 C); rows code_tt and code.
+   * - V4
+     - serious
+     - The pm row's cases sat 160 to 190 mV from the corner's own die at -40 C; that die at sf, -40 C, 1.62 V
+       had 43.7 deg and a second stage at 0.86 uA.
+     - Fixed: stab also runs the corner's own die in each range where it reads high; the OA's output stage is
+       biased from a beta multiplier whose current rises when cold (19.5 uA or more in every stab case).
+     - bench stab (row pm; the wc_core row pm on the extracted core); ``make doc/runs/crossings.txt``.
+   * - V5
+     - serious
+     - The start row could not fail: settle timed OUT to whichever rail it ended on.
+     - Fixed: settle times OUT to the expected rail's band and checks VOUT in the high case against the upper
+       root of F; at -40 and 125 C it places the die between that temperature's switching points, so one range
+       holds high and one collapses.
+     - planted fault fault_circuit (the OA's bias left dead), caught by row start in CI.
+   * - V6
+     - serious
+     - ``set ng_nomodcheck`` hid a model stop (pfet W 0.42 L 20 in the kit's ss section).
+     - Fixed: the Schmitt's loads are W 0.42 L 15; the project's configurations unset ng_nomodcheck after
+       signoff's own start-up file sets it, so every run keeps the kit's model checks.
+     - ``make geomcheck`` (every geometry of cells/ in tt, ss, ff, sf, fs at -40, 25, 125 C) in ``make test``.
+   * - V7
+     - moderate
+     - sw held PD low from the operating point while the sequencer powers up first (0.75 mV at ss).
+     - Fixed: sw powers up with the sequencer's counts (PD, then HOLD after T_PU); range ST's points go
+       straight to ST's try, which moved no point by more than 0.01 mV against a TF try before each.
+     - bench sw; ``make doc/runs/sw_order.txt``.
+   * - V8
+     - moderate
+     - Placement: the switching points sat 1 to 1.7 mV on the fast side at 1.62 V and moved 1.5 mV with the
+       supply.
+     - Centred on the mismatch mean at 1.62 V on the extracted core (M2A, M2B); supply shift of the integrated
+       loops 0.19 / 0.09 mV at tt (schematic).
+     - ``make doc/runs/centre.txt``; bench sw at tt, 1.62 and 1.98 V.
+   * - W1
+     - serious
+     - Many narrow instances in parallel act as one device with a lower threshold, so the mismatch mean sits
+       1 to 2 knob mV slow of the nominal run.
+     - Each range is centred on the mean of its mismatch run, not on the nominal point.
+     - ``make doc/runs/centre.txt`` (mean less nominal, mean less the window's middle).
+   * - W2
+     - serious
+     - A 2.0 mV sigma budget dropped the allowance for the 13 % to which 30 samples know a sigma.
+     - Budget kept at 1.6 mV.
+     - rows margin_st, margin_tf.
+   * - W3
+     - serious
+     - About 860 narrow instances would be needed for a 1 mV sigma: far over CI's time.
+     - M1 and M4 only, 48 instances each (M5 wide); 32 + 32 gave a sigma of 1.69 / 1.60 mV (rejected).
+     - sw's cpu_s; .ci/run prints its time.
+   * - W4
+     - serious
+     - The larger loop gain lowers the phase margin of the knob-0 die at -40 C.
+     - Found worse: near the tangency the coupling onto the weakly biased V2 made a right-half-plane zero
+       (31.9 deg at tt on the merged loops and OA). Fixed with a smaller M3, the OA's pair at 2 units a side and
+       a smaller feedforward capacitor; stab's cases by hump height (4 and 18 mV) plus the corner's own die.
+     - bench stab at every corner (row pm) and at the crossings (``make doc/runs/crossings.txt``).
+   * - W5
+     - moderate
+     - With h near 2 the first cut's range part moves the point about 3 mV, not 15.
+     - Range TF's part M2B is 1.78 times M2A.
+     - bench sw, both ranges; ``make doc/runs/r1_drift.txt``.
+   * - W6
+     - moderate
+     - The ss and ff sections also move the narrow devices' width and length, which the knob does not.
+     - The margin rows measure each corner's distance in its own section (sw at ss and ff); see X2.
+     - bench vth; rows margin_st, margin_tf at ss and ff.
+   * - X1
+     - serious
+     - The reference branch carries 15 to 40 nA at the hump, so V2 is the slowest loop node, below the
+       crossover (second review of the changed plan).
+     - Partly: the failing stability came from coupling onto V2 (W4) and is fixed; I(M4) stays tens of nA, so
+       R2's 0.5 uA is not met (doc/runs/r2_loopop.txt).
+     - bench stab (row pm); bench loopop.
+   * - X2
+     - moderate
+     - For the narrow instances ss and ff sit about +18.5 and -17.8 knob mV from tt, not +-15, so points placed
+       at +-7.5 give margin away on the tt side.
+     - The margin rows take each corner's distance in its own section; the placement is judged by the rows
+       at tt, ss and ff together.
+     - rows margin_st, margin_tf at tt, ss and ff.
+   * - X3
+     - moderate
+     - The 20 and 30 C rows run nominal dies, 1 to 2 mV fast of the centred mean, which leaves less room for
+       drift than the plan's 1.3 mV/K.
+     - Drift measured on nominal runs: 0.65 / 0.59 mV/K at tt (schematic).
+     - rows code_tt, code; ``make doc/runs/r1_drift.txt``.
+   * - X4
+     - moderate
+     - CI's CPU: sw and code alone exceeded 200 CPU-minutes at the plan's costs.
+     - The benches' own cost cut (sw's search, KLU, code's step): see the README for the measured run.
+     - .ci/run prints its time.
+   * - X5
+     - minor
+     - The settle budget no longer closes with margin once the soft release's ramp is added.
+     - The release ramp is 0.3 pF (about 0.5 us); settle printed 4.65 us at worst (ss, 125 C, schematic).
+     - rows settle, start.
