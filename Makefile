@@ -141,9 +141,9 @@ doc/runs/centre.txt: rtl venv
 # --- of a 30-sample sw run beside the root sum; tt, 1.62 V, 25 C. The first cut's table runs today's
 # --- benches on the cells of commit $(FIRST_CUT) in a copy under build/first_cut.
 FIRST_CUT := ae7555a
-SENS_RUN = $(REC) $(CURDIR)/$@ sh -c 'signoff sim signoff/weighcorner.toml sens --corner tt --samples 0 \
+SENS_RUN = $(REC) $(CURDIR)/$@ sh -c 'signoff sim signoff/weighcorner.toml sens --schematic --corner tt --samples 0 \
              --at vdd=1.62 --at temp=25; cat build/signoff/weighcorner.sim.sens/spec/sens/*/command.log; \
-             signoff sim signoff/weighcorner.toml sw --corner tt --samples 30 --at vdd=1.62 --at temp=25'
+             signoff sim signoff/weighcorner.toml sw --schematic --corner tt --samples 30 --at vdd=1.62 --at temp=25'
 sens: doc/runs/sens.txt doc/runs/sens_first_cut.txt
 doc/runs/sens.txt: rtl venv
 	$(SENS_RUN)
