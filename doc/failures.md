@@ -187,3 +187,35 @@ Each entry names what was run (schematic unless said otherwise) and what was cha
 ## Narrow loops: fewer instances missed the sigma
 - Seen: 40 + 40 instances: sw sigma 1.9 / 1.62 mV (10 samples); open-loop runs of 45 samples found no split of the
   area between M1 and M4 below about 1.2 mV; 48 + 48 gave 1.13 / 1.16 mV (sw, 10 samples, tt, 1.62 V).
+
+## Loops and OA together: a right-half-plane zero near the tangency
+- Seen: the reworked loops and the reworked OA, merged: stab at tt 31.9 deg (the die at a 4 mV hump, crossover
+  463 kHz); at ss and at sf, -40 C, 1.62 V the 4 mV die collapsed 30 us after release (schematic).
+- Cause: V2 carries about 30 nA (12 nA at -40 C). Above about 300 kHz the coupling onto it dominates (from VOUT
+  through M3's gate, 0.31 pF at L 17, and from V1 through the input pair's tail): V2 followed VOUT at 0.69 of its
+  swing and V1 at 0.53, above V2's DC slope of 0.42, so F = V2 - V1 changed sign at high frequency and the loop
+  lost 60 to 75 deg between 0.2 and 1 MHz. The OA's own phase was +96 deg at the crossover.
+- Attempts: a capacitor from V2 to ground (0.1 to 0.5 pF) lifted the margin to 105 to 113 deg but moved sw at tt
+  from +6.05 to -10.6 and -28 mV (VOUT could only follow V2 as M4's few nA discharged it); XREL at W 20 did not help.
+- Fix: M3 W 2.2 L 7.5 (less gate coupling onto V2), the OA's input pair at 2 units a side, the feedforward
+  capacitor 9 x 9 um (14 x 14 let V3 overshoot and held dies high, sw +3.80 against a DC point of +7.85; 7 x 7
+  let the 4 mV die collapse at ss). stab then printed 70 to 90 deg at every corner and the crossings named in
+  the review (schematic).
+
+## Release ramp held VOUT at the forced level when hot
+- Seen: settle at ss, 125 C: 5.96 us (a smaller Miller capacitor gave 5.86 us).
+- Fix: the ramp's MIM 12 x 12 um (about 0.3 pF, was 0.8 pF): 4.65 us.
+
+## Extraction moved the switching points
+- Seen: sw at tt, 1.62 V on the extracted core: +4.55 / -9.80 mV against the schematic's +6.05 / -9.42 (the
+  wiring on VOUT is 415 fF, on V1, V2 and V3 about 100 fF, against estimates of 10 to 20 fF); the supply shift of
+  range ST grew from 0.19 mV (schematic) to 1.4 mV (extracted).
+- Fix: the ranges re-centred on the extracted core (M2A W 2.32, M2B W 4.72) so that the margin at tt, 1.62 V and
+  at ss, 1.98 V, the two worst places of range ST, came out alike (sw with 10 samples at tt and nominal runs at
+  tt, ss and ff, 1.62 and 1.98 V). The supply shift itself stays above the plan's 0.5 mV.
+
+## sw's fewer instances and the CPU budget
+- Seen: sw took about 25 s of CPU with 48 + 48 narrow instances (schematic); M1 and M4 as single devices in a
+  probe took 13.8 s. 32 + 32 instances took 21.6 s but the sigma rose to 1.69 / 1.60 mV.
+- Fix: the bench's own cost instead: range ST's search starts from TF's step and steps outwards, TF's span is
+  +-40 mV, KLU (sw at 15 to 18 s on the extracted core, tt, 1.62 V).
