@@ -75,8 +75,8 @@ flat-check: rtl venv
 	done
 
 signoff: rtl venv layout
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
-	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
+	@st=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || st=1; done; \
+	  echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending; exit $$st
 
 test: pytest seq-test geomcheck signoff
 

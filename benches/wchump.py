@@ -9,7 +9,7 @@ its hump is the same loop condition whatever h is. The OA's inputs load V1 and V
 DC sweep is exact for F.
 
 search_block() writes ngspice control lines that find the knob where the hump equals a target (a bracket
-widened from a start, then Illinois regula falsi to HUMP_TOL); eval_block() evaluates one knob value. Each
+widened from a start, then false position with a bisection every third step, to HUMP_TOL); eval_block() evaluates one knob value. Each
 writes the final sweep to hump_<tag>.raw and echoes "HUMP <tag> <knob mV> <hump mV> <evaluations>".
 """
 from __future__ import annotations
@@ -160,8 +160,9 @@ let hs_x = {knob}
 
 def search_block(c, tag, rng, target_mv, start, step_mv=16.0, keep=None):
     """Find the knob (mV) where the hump equals target_mv: points start and start + step_mv (start a number
-    in mV or a const vector's name), the bracket widened by doubling steps, then Illinois. The search
-    variables live in the const plot; keep names one of hs_k0, hs_k1 that keeps the result."""
+    in mV or a const vector's name), the bracket widened by doubling steps, then false position with a
+    bisection every third step. The search variables live in the const plot; keep names one of hs_k0,
+    hs_k1 that keeps the result."""
     ev = _evaluate(c, tag)
     lim = KNOB_LIMIT_MV
     start = f"{start:.6f}" if isinstance(start, (int, float)) else start
@@ -194,20 +195,24 @@ while (hs_fb lt 0) and (hs_b lt {lim})
   let hs_b = hs_x
   let hs_fb = hs_f
 end
-* Illinois regula falsi inside the bracket
+* inside the bracket (hs_a below the target, hs_b above it): false position, every third step a bisection, so
+* the bracket shrinks even where false position would keep one end (it stalled at ff, 125 C on the extracted core)
 let hs_done = (abs(hs_fb) lt {HUMP_TOL_MV}) or (hs_fa gt 0) or (hs_fb lt 0)
 let hs_x = hs_b
 let hs_f = hs_fb
 while (hs_done eq 0) and (hs_n lt {MAX_EVALS})
-  let hs_x = hs_b - hs_fb * (hs_b - hs_a) / (hs_fb - hs_fa)
-{ev}  if hs_f * hs_fb lt 0
-    let hs_a = hs_b
-    let hs_fa = hs_fb
+  if (hs_n - 3 * floor(hs_n / 3)) eq 2
+    let hs_x = (hs_a + hs_b) / 2
   else
-    let hs_fa = hs_fa / 2
+    let hs_x = hs_a - hs_fa * (hs_b - hs_a) / (hs_fb - hs_fa)
   end
-  let hs_b = hs_x
-  let hs_fb = hs_f
+{ev}  if hs_f lt 0
+    let hs_a = hs_x
+    let hs_fa = hs_f
+  else
+    let hs_b = hs_x
+    let hs_fb = hs_f
+  end
   let hs_done = abs(hs_f) lt {HUMP_TOL_MV}
 end
 if abs(hs_f) lt {HUMP_TOL_MV}

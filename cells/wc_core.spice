@@ -13,21 +13,11 @@ XOA V2 V1 VOUT PD FORCE VDDA VSSA wc_oa
 * hold switches
 * While HOLD is high V2 sits at VSSA and V1 near VDDA - Vth, so after HOLD falls the OA holds VOUT at 0, whatever
 * its own offset, until a force lifts it: at VOUT = 0 every loop device is off and V1, V2 would float.
-XHV1 lifts V1 to about VDDA - Vth. At VOUT = 0 both loops are off and V1, V2 float: when PD
-* fell, the OA's tail coupled them to about -0.3 V through the input pair, and their unequal recovery drove
-* VOUT up (noforce, most corners). With V1 high and V2 at 0 the OA holds VOUT at 0 after HOLD falls, for as
-* long as V1 takes to leak down (no loop device conducts at VOUT = 0), whatever the OA's own offset; a force
-* lifts VOUT, and M2 (gate VOUT) then brings V1 down to its operating point in well under a microsecond.
-* Minimum width, L 0.5 for low leakage; XHV1 draws no static current (M1 and M2 are off at VOUT = 0).
 XHV1 VDDA HOLD V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; L 0.5 for leakage
 XHV2 V2 HOLD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * soft release
 * XREL ties V1 to V2 while FORCE is high; its gate REL ramps down after FORCE falls, so the OA first sees F = 0,
 * then a growing share of it, and brings VOUT from the forced level to the upper point without slewing past it.
-XREL ties V1 to V2 while FORCE is high; after FORCE falls REL ramps down in about 0.6 us, so the
-* OA first sees F = 0 and then a growing share of it, and brings VOUT down from the forced level to the upper
-* point without slewing past it. A free release left V1 and V2 behind VOUT and collapsed dies slow of the
-* switching point at 1.98 V. REL is at 0 outside a force, so XREL is off while the monitor decides.
 XREL V1 REL V2 VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 kOhm on; off with REL at 0 and V1, V2 near 0.2 V
 * release ramp
 XFIP FB FORCE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ FORCE inverter; L 1 for leakage in power-down
