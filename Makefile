@@ -52,7 +52,7 @@ venv: .venv/installed
 # --- the main job and the tests ------------------------------------------------------------------
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-run: rtl venv
+run: rtl venv layout
 	signoff sim signoff/weighcorner.toml code --corner tt --at vdd=1.8 --at temp=25
 
 pytest: venv
@@ -88,32 +88,32 @@ REVIEW_RUNS := doc/runs/r1_drift.txt doc/runs/r2_loopop.txt doc/runs/r4_collapse
 review-runs: $(REVIEW_RUNS)
 
 # R1: the switching points at tt, ss and ff, 20, 25 and 30 C, 1.62 V (drift against the die, mV/K)
-doc/runs/r1_drift.txt: rtl venv
+doc/runs/r1_drift.txt: rtl venv layout
 	$(REC) $@ $(SIM) sw --corner tt,ss,ff --samples 0 --at vdd=1.62 --at temp=20,25,30
 # R2: I(M4), V3 and the V2 and V3 poles at the hump of the open loops
-doc/runs/r2_loopop.txt: rtl venv
+doc/runs/r2_loopop.txt: rtl venv layout
 	$(REC) $@ $(SIM) loopop --corner tt
 # R4: the collapse time of range ST for dies 2, 4 and 8 mV past its switching point, tt, 1.62 and 1.98 V
-doc/runs/r4_collapse.txt: rtl venv
+doc/runs/r4_collapse.txt: rtl venv layout
 	$(REC) $@ $(SIM) collapse --corner tt --at vdd=1.62,1.98
 # R5: the switching points with the sequencer's wait T_W doubled (compare with r11_sign.txt)
-doc/runs/r5_wait2x.txt: rtl venv
+doc/runs/r5_wait2x.txt: rtl venv layout
 	WC_WAIT_FACTOR=2 $(REC) $@ $(SIM) sw --corner tt --samples 0 --at vdd=1.8 --at temp=25
 # R7: VOUT at the end of each force, sf and ss at 1.62 V and 20 C, with the sequencer
-doc/runs/r7_force.txt: rtl venv
+doc/runs/r7_force.txt: rtl venv layout
 	$(REC) $@ sh -c '$(SIM) code --corner sf --at vdd=1.62 --at temp=20; $(SIM) code --corner ss --at vdd=1.62 --at temp=20'
 # R9: power-up without force at sf and ss, -40, 25 and 125 C
-doc/runs/r9_noforce.txt: rtl venv
+doc/runs/r9_noforce.txt: rtl venv layout
 	$(REC) $@ sh -c '$(SIM) noforce --corner sf --at temp=-40,25,125; $(SIM) noforce --corner ss --at temp=-40,25,125'
 # sw runs range ST's points straight after power-up; the sequencer runs range TF's try first. Both orders, with a
 # 0.01 mV bracket, at tt and ss, 1.62 and 1.98 V, 25 C, nominal and three samples: range ST's points must agree.
 SW_ORDER_RUN = $(SIM) sw --corner tt,ss --at vdd=1.62,1.98 --at temp=25 -j 3
-doc/runs/sw_order.txt: rtl venv
+doc/runs/sw_order.txt: rtl venv layout
 	$(REC) $@ sh -c 'for o in alone sequencer; do for n in 0 3; do \
 	  WC_SW_ORDER=$$o WC_SW_BRACKET=0.01 $(SW_ORDER_RUN) --samples $$n --out build/sw_order/$$o/s$$n; done; done; \
 	  $(PY) tools/swcompare.py build/sw_order/sequencer build/sw_order/alone'
 # R11 and R6: the signs of the switching points at tt (sw_st_mv > 0 > sw_tf_mv) and one sw run's CPU time
-doc/runs/r11_sign.txt: rtl venv
+doc/runs/r11_sign.txt: rtl venv layout
 	$(REC) $@ $(SIM) sw --corner tt --samples 0 --at vdd=1.8 --at temp=25
 
 # --- recorded runs of tools/records.toml (the project's configuration with crossing corners and a
@@ -125,14 +125,14 @@ NOFORCE_WORST ?= --corner sf --at temp=-40
 records: doc/runs/crossings.txt doc/runs/noforce_mismatch.txt doc/runs/centre.txt doc/runs/r1_drift.txt
 # each block's shortest benches (settle: core, forcer and Schmitt; stab: the loop; noforce: start-up) once at
 # each crossing, at the crossing's own temperature
-doc/runs/crossings.txt: rtl venv
+doc/runs/crossings.txt: rtl venv layout
 	$(REC) $@ sh -c 'for x in $(CROSSINGS); do c=$${x%%:*}; t=$${x#*:}; \
 	  $(RSIM) settle stab noforce --corner $$c --at temp=$$t --out build/records/$$c; done'
 # no false high on 30 mismatch samples at noforce's worst corner of the nominal runs (design review D4)
-doc/runs/noforce_mismatch.txt: rtl venv
+doc/runs/noforce_mismatch.txt: rtl venv layout
 	$(REC) $@ $(RSIM) noforce --samples 30 $(NOFORCE_WORST)
 # each range's mismatch mean against its nominal point and its window's middle, tt, 1.62 V (design review W1)
-doc/runs/centre.txt: rtl venv
+doc/runs/centre.txt: rtl venv layout
 	$(REC) $@ sh -c '$(SIM) sw --corner tt --samples 0 --at vdd=1.62 --at temp=25 --out build/centre/nominal; \
 	  $(SIM) sw --corner tt --samples 30 --at vdd=1.62 --at temp=25 --out build/centre/mismatch; \
 	  python3 tools/centre.py build/centre/nominal build/centre/mismatch'
@@ -145,7 +145,7 @@ SENS_RUN = $(REC) $(CURDIR)/$@ sh -c 'signoff sim signoff/weighcorner.toml sens 
              --at vdd=1.62 --at temp=25; cat build/signoff/weighcorner.sim.sens/spec/sens/*/command.log; \
              signoff sim signoff/weighcorner.toml sw --schematic --corner tt --samples 30 --at vdd=1.62 --at temp=25'
 sens: doc/runs/sens.txt doc/runs/sens_first_cut.txt
-doc/runs/sens.txt: rtl venv
+doc/runs/sens.txt: rtl venv layout
 	$(SENS_RUN)
 doc/runs/sens_first_cut.txt: rtl venv
 	rm -rf build/first_cut && mkdir -p build/first_cut

@@ -9,10 +9,11 @@ so two readings give the code: 0 fast, 1 typical, 2 slow. No reference voltage, 
 used. The method is that of "Metal-Oxide-Semiconductor-Only Process Corner Monitoring Circuit" (Mirzoyan,
 Khachatryan), section III.
 
-The state of this first cut: every analog block exists as transistors (hand-written SPICE in cells/), the
-sequencer as synthesisable SystemVerilog (rtl/), and the whole monitor reads the typical code at the typical
-corner with the sequencer running in ngspice's d_cosim. Several figures of the specification are not met
-yet; each stands in signoff/pending with its best figure and reason, and the table below says which.
+The loops read the threshold of their narrow devices: M1 and M4, whose thresholds raise F = V2 - V1, are each
+48 separate instances of W 0.42 L 0.5, which the kit's corners and mismatch move about 2.2 times as far as a
+wide device. The hump of F then moves about 2.3 mV per mV of the kit's NMOS knob (the first cut's wide loops:
+0.51), which divides every offset and the drift by that much. The core (both loops and the OA) is drawn by a
+short Magic script and every bench simulates its extraction.
 
 ## Block diagram
 
@@ -21,86 +22,104 @@ yet; each stands in signoff/pending with its best figure and reason, and the tab
                |                        |      |      |
    +-----------v-------+  V1  +---------v------v--+   |   VOUT   +------------+
    | wc_loop_sense     |----->| INN   wc_oa        |---+----+---->| wc_schmitt |--> OUT
-   | M1 diode over M2  |  V2  | INP   two-stage    |       |      +------------+     |
-   | triode; M2B in TF |  +-->|       Miller, pfet |  +----v------+                 |
+   | M1 (48 narrow)    |  V2  | INP   two-stage    |       |      +------------+     |
+   | over M2; M2B in TF|  +-->|       Miller, pfet |  +----v------+                 |
    +------^------------+  |   +--------------------+  | wc_forcer |                 |
-          |    +----------+--------+                  | pfet up   |                 |
-          |    | wc_loop_ref       |                  | nfet hold |                 |
-          |    | M5/M6 stack -> V3 |                  +-----------+                 |
-          |    | M3 diode over M4  |                                                |
+          |    +----------+--------+   XREL: V1-V2    | pfet up   |                 |
+          |    | wc_loop_ref       |   tied in FORCE, | nfet hold |                 |
+          |    | M5/M6 stack -> V3 |   ramped off     +-----------+                 |
+          |    | M3 over M4 (48)   |                                                |
           |    +------^------------+                                                |
           +-----------+------------------------ VOUT                                |
    wc_seq (SystemVerilog): clk rst_n start -> pd hold force range; samples OUT -> code valid invalid busy
 ```
 
-wc_core = wc_loop_sense + wc_loop_ref + wc_oa (cells/wc_core.spice); wc_analog = wc_core + wc_forcer +
-wc_schmitt, the analog macro (cells/wc_analog.spice). wc_seq runs from the same supply at 50 MHz.
+wc_core = wc_loop_sense + wc_loop_ref + wc_oa, with the hold switches and the soft release (cells/wc_core.spice;
+drawn by layout/wc_core.tcl); wc_analog = wc_core + wc_forcer + wc_schmitt, the analog macro
+(cells/wc_analog.spice). wc_seq runs from the same supply at 50 MHz.
 
-## Results
+## Ports
 
-Every figure below is **schematic** (transistor level with junction areas and estimated wire loads, not
-extracted: the core is not drawn yet), from the whole `signoff run signoff/weighcorner.toml` on the design of
-commit cf53891 (2026-12-21; `make test` runs it again). The margin rows there reported an error (one sample's
-search was not bracketed); with the search widened (the next commit) the run of `.ci/run` on a clean clone
-measured them: mean - 3 sigma of -6.17 mV (range ST, ss, 1.98 V) and -7.14 mV (range TF, ff, 1.62 V) at worst,
-with every other figure below unchanged. With signoff/pending the verdict is SIGNOFF OPEN: not signed off.
+wc_analog (cells/wc_analog.spice):
 
-| row | figure | limit | where (worst) | result |
-|---|---|---|---|---|
-| main_tt | code.ok | 1 | tt, 25 C, 1.62 and 1.98 V | met: 1 at both supplies |
-| main | code.ok | 1 | every corner, 25 C, 1.62 and 1.98 V | met: 1 at all 10 points |
-| code_tt | code.ok | 1 | tt, 20 and 30 C | not met: 0 (drift about 2.3 mV/K) |
-| code | code.ok | 1 | every corner, 20 and 30 C | not met: 0 at 8 of 20 points |
-| margin_st | sw.dist_st_mv, mean - 3 sigma | >= 0 mV | tt, ss, ff; 1.62 and 1.98 V; 30 samples | not met: -4.4 mV at best (tt, 1.98 V), -6.2 mV at worst (ss, 1.98 V); sigma 4.1 to 4.3 mV |
-| margin_tf | sw.dist_tf_mv, mean - 3 sigma | >= 0 mV | as above | not met: -4.8 mV at best (tt, 1.62 V), -7.2 mV at worst (ff, 1.62 V) |
-| settle | settle.t_us | <= 5 us | every corner, 25 C | met: 3.71 us (tt) |
-| pm | stab.pm_deg | >= 50 deg | every corner | met: 63.7 deg (ss) |
-| start | settle.t_us | <= 5 us | every corner, -40 and 125 C | met: 2.37 us (ss, 125 C) |
-| no_false_high | noforce.out_peak_pct | <= 10 % | every corner, -40, 25, 125 C | met: 0.0072 % (tt, -40 C) |
-| idd_active | idd.active_ua | <= 50 uA | tt, 1.8 V, 27 C | met: 26.3 uA |
-| idd_pd | idd.pd_na | <= 200 nA | ff, 1.98 V, 125 C | met: 7.2 nA |
-| model_agree | model.sw_err_mv | <= 5 mV | every corner | not built yet |
-| miss_1v62 (stretch) | model.miss_ppm | <= 100 ppm | | not built yet |
-| code_1v5 (stretch) | code.ok | 1 | 1.5 V, 20 and 30 C | missed at 4 of 10 points |
-| seq_bench, seq_reset | seq.failures, seq.unknown_outputs | 0 | | not built yet as signoff benches (`make seq-test`: 25 passed, 0 failed) |
-| seq_derate, seq_route, seq_setup/hold_slow/fast | flow.* | | | not built yet |
+| port | direction | level | function |
+|---|---|---|---|
+| OUT | out | 0 / VDDA logic | high when the die is slower than the selected range's switching point |
+| PD | in | 0 / VDDA | power-down, high = off: no supply path |
+| HOLD | in | 0 / VDDA | high holds VOUT at 0 (V2 low, V1 high) |
+| FORCE | in | 0 / VDDA | high lifts VOUT to near VDDA and holds the OA's second stage off |
+| RANGE | in | 0 / VDDA | 1 = range ST (slow against typical), 0 = range TF (typical against fast) |
+| VDDA | supply | 1.62 to 1.98 V | |
+| VSSA | supply | 0 V | |
 
-Design-review figures (the make targets of `make review-runs`, outputs in doc/runs/; schematic): the switching
-points at tt, 25 C sit at +6.7 mV (range ST) and -8.3 mV (range TF) at 1.62 V and at +7.7 and -7.6 mV at 1.98 V
-(sw with no mismatch); the loop crossover 8 mV beyond the switching point is 0.66 to 1.1 MHz (stab at tt, ss, ff,
-sf); one sw run takes about 12 s of CPU; the whole `signoff run` took 15 minutes on 8 cores (110 CPU-minutes),
-and `.ci/run` on a clean clone 20 minutes.
+wc_seq (rtl/wc_seq.sv):
+
+| port | direction | width | function |
+|---|---|---|---|
+| clk | in | 1 | 50 MHz; every time is a count parameter |
+| rst_n | in | 1 | asynchronous reset, low active: pd = hold = 1 |
+| start | in | 1 | rising edge starts a measurement while idle (two-flop synchroniser) |
+| out | in | 1 | wc_analog's OUT (two-flop synchroniser) |
+| pd | out | 1 | to wc_analog PD |
+| hold | out | 1 | to wc_analog HOLD |
+| forcep | out | 1 | to wc_analog FORCE (`force` is a SystemVerilog keyword) |
+| range | out | 1 | to wc_analog RANGE |
+| code | out | 2 | 0 fast, 1 typical, 2 slow; held until the next accepted start |
+| valid | out | 1 | code is valid |
+| invalid | out | 1 | a failed force, an unsettled or inconsistent reading, or T_MAX passed |
+| busy | out | 1 | a measurement is running |
+
+RESULTS_TABLE
 
 ## Tools it needs
 
 - `signoff`, the project's sign-off command (`signoff help`): it runs every bench at every corner of the
-  locked limits and judges each figure. Its last line is the verdict, and only `SIGNOFF PASS` is signed off;
-  `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
-- The sky130A kit under `$PDK_ROOT` (its combined ngspice models and the sky130_fd_sc_hd cells).
-- ngspice 45 with XSPICE's d_cosim and its Icarus Verilog interface (ivlng), Icarus Verilog, GNU make,
-  Python 3.11 with venv (the packages of requirements.txt are installed into .venv by make).
+  locked limits and judges each figure, and for the drawn core runs DRC, LVS and extraction. Its last line is
+  the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands
+  in signoff/pending.
+- The sky130A kit under `$PDK_ROOT` (its combined ngspice models, the sky130_fd_sc_hd cells, Magic's tech files
+  and device generators, the KLayout and netgen set-up).
+- ngspice 45 with XSPICE's d_cosim and its Icarus Verilog interface (ivlng), Icarus Verilog, Magic, netgen,
+  KLayout, GNU make, Python 3.11 with venv (the packages of requirements.txt are installed into .venv by make).
 
 ## Use
 
 On a fresh machine, from the repository's root:
 
-- `make run`: sets up (the sequencer for d_cosim, the Python packages) and runs the whole monitor at the
-  typical corner, 1.8 V and 25 C; it prints `ok`, the `code` and both bits.
-- `make test`: sets up and runs the tests: pytest (the switching-point extractor), the sequencer's
-  self-checking Icarus bench, and `signoff run` whole on each configuration in signoff/, then prints
-  signoff/pending. `.ci/run` installs what is missing and calls it.
+- `make run`: sets up (the sequencer for d_cosim, the Python packages, the drawn core) and runs the whole
+  monitor at the typical corner, 1.8 V and 25 C; it prints `ok`, the `code` and both bits.
+- `make test`: sets up and runs the tests: pytest (the switching-point extractor, the benches' netlist and
+  search helpers), the sequencer's self-checking Icarus bench, the kit model check of every cell geometry
+  (`make geomcheck`), and `signoff run` whole on each configuration in signoff/ (signoff/weighcorner.toml: every
+  row; signoff/wc_core.toml: the drawn core's DRC, LVS, extraction and its phase-margin row), then prints
+  signoff/pending. `.ci/run` installs what is missing and calls it, and prints its time.
 
-`signoff sim signoff/weighcorner.toml BENCH --corner tt` runs one bench at one corner while designing.
-`make review-runs` repeats the design-review runs whose outputs are committed in doc/runs/.
+`signoff sim signoff/weighcorner.toml sw --corner tt` runs one bench at one corner while designing.
+
+Longer runs than CI holds are make targets whose outputs are committed under doc/runs/ (each names its
+command and commit, failures too):
+
+| target | what it runs |
+|---|---|
+| `make sens` | the sensitivity tables: each core transistor group's threshold shifted alone, S, its sigma, its share, the root sum against a 30-sample sigma (the first cut's cells and today's) |
+| `make records` | the crossings (settle, stab, noforce at ss and sf cold at 1.62 V, ff and fs hot at 1.62 V, passives against transistors), the centring (mismatch mean against nominal and window), the drift (tt, ss, ff at 20, 25, 30 C), noforce on 30 mismatch samples |
+| `make review-runs` | the design review's runs (R1 to R11) |
+| `make flat-check` | sw, stab and settle on the schematic and on an extraction-like flat wc_core |
+| `make layout-png` | doc/wc_core_layout.png |
 
 ## Layout of the repository
 
 - cells/: one block a file (wc_loop_sense, wc_loop_ref, wc_oa, wc_core, wc_forcer, wc_schmitt, wc_analog).
+- layout/wc_core.tcl: the Magic script that draws wc_core from the kit's device generators (make layout).
 - rtl/: wc_seq.sv (the sequencer; every time a count parameter) and wc_seq_cosim.sv (its d_cosim wrapper).
-- benches/: ngspice decks (code, settle, noforce, idd, vth, loopop) and command benches (sw.py, stab.py).
+- benches/: ngspice decks (code, noforce, idd, vth, loopop) and command benches (sw, stab, stab_core, settle,
+  sens, collapse), with their shared pieces (wcdeck, wchump, wcnet, wc_drivers.spice).
 - weighcorner/swpoint.py: the switching-point extractor (product code), with tests in tests/.
-- signoff/: the configuration, the locked limits (a copy of the lock) and the pending list.
-- doc/: the design review table, the design failures met, and the committed review runs.
+- signoff/: the configurations, the locked limits (a copy of the lock) and the pending list.
+- tools/: record.sh (the recorded runs), records.toml (their crossing corners), centre.py, geomcheck.py.
+- tests/faults/: the planted faults (patches that signoff applies to a copy).
+- doc/: the design review table, the design failures met, the plan changes, the recorded runs and the layout
+  picture.
 
 ## Code table and tester procedure (draft)
 
