@@ -27,7 +27,9 @@ V_LO = 0.3           # V: the sweep's lower end, above the zero state's basin
 HEADROOM = 0.2       # V: the sweep's upper end below VDDA
 V_STEP = 0.02        # V: the hump is the parabola's vertex through the largest sample and its neighbours
                      # (within 0.01 mV of a 5 mV sweep's maximum at tt, first cut)
-WINDOW = 0.1        # V: a search's later sweeps cover the hump's last VOUT +-0.1 V (11 points, not 66)
+WINDOW = 0.1        # V: a search's last sweeps cover the hump's last VOUT +-0.1 V (11 points, not 66)
+FULL_BELOW_MV = 4.0  # mV: sweeps are whole until the bracket is this narrow (F has two local maxima at ff,
+                     # 125 C on the extracted core, and a window can hold the lower one)
 HUMP_TOL_MV = 0.02   # |hump - target| at which a search stops
 KNOB_LIMIT_MV = 512.0
 MAX_EVALS = 40
@@ -91,7 +93,8 @@ let hs_whi = 0
 
 def _evaluate(c, tag):
     """Control lines: hump at knob hs_x (mV) into hs_h (mV), hs_f = hs_h - hs_t; the sweep to hump_<tag>.raw.
-    With hs_full = 1 the sweep covers V_LO to VDDA - HEADROOM; with hs_full = 0 (a search's later points) only
+    With hs_full = 1 the sweep covers V_LO to VDDA - HEADROOM; with hs_full = 0 (a search's bracket narrower
+    than FULL_BELOW_MV) only
     the grid points within WINDOW of the last hump's VOUT (hs_vh), and again the whole sweep when the largest F
     lies at a window's end that is not the sweep's."""
     hi = c["vdd"] - HEADROOM
@@ -139,7 +142,6 @@ def _evaluate(c, tag):
   end
   let hs_f = hs_h - hs_t
   let hs_n = hs_n + 1
-  let hs_full = 0
   write hump_{tag}.raw v(vout) v(v1) v(v2)
 """
 
@@ -206,6 +208,7 @@ while (hs_done eq 0) and (hs_n lt {MAX_EVALS})
   else
     let hs_x = hs_a - hs_fa * (hs_b - hs_a) / (hs_fb - hs_fa)
   end
+  let hs_full = abs(hs_b - hs_a) gt {FULL_BELOW_MV}
 {ev}  if hs_f lt 0
     let hs_a = hs_x
     let hs_fa = hs_f
