@@ -219,3 +219,12 @@ Each entry names what was run (schematic unless said otherwise) and what was cha
   probe took 13.8 s. 32 + 32 instances took 21.6 s but the sigma rose to 1.69 / 1.60 mV.
 - Fix: the bench's own cost instead: range ST's search starts from TF's step and steps outwards, TF's span is
   +-40 mV, KLU (sw at 15 to 18 s on the extracted core, tt, 1.62 V).
+
+## stab on the extracted core: the hump search did not converge at ff
+- Seen: `signoff run signoff/wc_core.toml` at ff (125 C, 1.98 V): "hump search sw1 did not converge (last knob
+  112 mV, hump 55.6 mV)"; each evaluation of a debug copy printed the knob 112 mV at -37.9 mV in the bracket's
+  widening and at +53.7 mV later.
+- Cause: the search's later sweeps covered only +-0.1 V around the last hump's VOUT, and on the extracted core at
+  ff, 125 C F has two local maxima: the window held the lower one, so the hump was not one function of the knob.
+- Fix: whole sweeps until the bracket is 4 mV narrow, and a bisection every third step inside it. stab on the
+  extracted core then printed 92.5 deg at ff and 92.2 deg at tt.
