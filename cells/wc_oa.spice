@@ -157,7 +157,7 @@ XMN1F N1 FORCE VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 
 * Miller compensation
 XRZ N1 NZ VSSA sky130_fd_pr__res_high_po w=0.35 l=60 $ about 60 kOhm: lead near 3 MHz against the loops' lag
-XCC NZ OUT sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF: crossover near 0.6 MHz, below the loops' lag
+XCC NZ OUT sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 0.45 pF: crossover near 1 MHz, below the loops' lag
 XC1 N1 VSSA sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 0.13 pF: damps a peak near 30 MHz
 
 .ends wc_oa

@@ -67,8 +67,8 @@ set devices {
     pp   RP      1  p  1     1     1   REL    FB     VDDA   VDDA
     rr   RA      1  r  0.35  135   1   SA     VSSA   VSSA   -
     rz   RZ      1  r  0.35  60    1   N1     NZ     VSSA   -
-    cc   CC      1  c  22    22    1   NZ     VOUT   -      -
-    cc   CREL    1  c  12    12    1   REL    VSSA   -      -
+    cc   CC      1  c  15    15    1   NZ     VOUT   -      -
+    cc   CREL    1  c  8     8     1   REL    VSSA   -      -
     cc   CFF     1  c  9     9     1   V3     VOUT   -      -
     cc   C1      1  c  8     8     1   N1     VSSA   -      -
 }
