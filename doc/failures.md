@@ -228,3 +228,15 @@ Each entry names what was run (schematic unless said otherwise) and what was cha
   ff, 125 C F has two local maxima: the window held the lower one, so the hump was not one function of the knob.
 - Fix: whole sweeps until the bracket is 4 mV narrow, and a bisection every third step inside it. stab on the
   extracted core then printed 92.5 deg at ff and 92.2 deg at tt.
+
+## Row start missed at ss: slow release when cold, a slow tail when hot
+- Seen: the whole `signoff run` of commit 62756c3 (extracted core): start 6.62 us at ss, -40 C and 5.60 us at ss,
+  125 C (settle: the die midway between that temperature's switching points, range ST collapsing); settle at
+  tt, 25 C 4.04 us.
+- Cause, cold: the OA's crossover with the 1 pF Miller capacitor. Cause, hot: VOUT falls to about 0.4 V within
+  about 2 us, then the loops are off, F is near zero and VOUT creeps to the Schmitt buffer's falling threshold
+  (about 0.26 V at ss, 125 C, 1.62 V): 3 us more (a transient of settle at ss, 125 C).
+- Attempts (settle at ss and tt, -40, 25 and 125 C, extracted): Miller 15 x 15 um: 2.74 and 5.67 us at ss;
+  release ramp 8 x 8 um: 7.47 and 5.41 us; both: 2.63 and 5.22 us, settle at tt 2.49 us. Kept: both. Open: the
+  hot tail (a higher falling threshold of the Schmitt buffer, or a pull-down of VOUT once F is negative near
+  zero); row start stands in signoff/pending.

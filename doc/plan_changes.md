@@ -33,19 +33,21 @@ These follow the review of the first cut (its findings V1 to V8) and the plan's 
 
 1. Loops that see the threshold. M1 and M4, whose thresholds raise F = V2 - V1, are each 48 separate nfet
    instances of W 0.42 L 0.5 (the kit's geometry factor about 2.2); M2A, M2B, M3 and M6 stay wide and M5 is one
-   wide device of 36 fingers (W 252 L 0.5) over M6 (W 18.6 L 1). The hump of F moves about 2.3 mV per knob mV
+   wide device of 36 instances (W 7 L 0.5) over M6 (W 18.6 L 1). The hump of F moves about 2.3 mV per knob mV
    (first cut 0.51). A stronger M2 lowers V1 to about 0.17 V at the hump, so M1 carries 0.4 uA (range ST) to
-   1 uA (range TF) without more instances; M3 (W 5 L 17) sets V2 equal to V1 there. Range TF's part M2B is 1.6
-   times M2A, for its own 15 mV step.
+   1 uA (range TF) without more instances; M3 (W 2.2 L 7.5: little gate coupling onto the weakly biased V2)
+   sets V2 equal to V1 there. Range TF's part M2B (W 4.72 L 19) is 2.1 times M2A (W 2.32 L 20), for its own
+   15 mV step; both are centred on the extracted core's mismatch mean. The feedforward MIM from VOUT to V3 is
+   9 x 9 um.
 2. Soft release (wc_core). An nfet XREL ties V1 to V2 while FORCE is high; its gate REL is charged to VDDA during
-   FORCE and ramps down in about 1 us after it (a 0.8 pF MIM discharged by four long nfets in series), so the OA
+   FORCE and ramps down in about 0.3 us after it (a 0.13 pF MIM discharged by four long nfets in series), so the OA
    first sees F = 0 and then a growing share of it, and brings VOUT down from the forced level to the upper point
    without slewing past it. REL is at 0 while the monitor decides.
-3. OA. Input pair of 4 units a side (W 15 L 2) interdigitated between dummies; mirror of 2 units a side (W 2 L 8)
+3. OA. Input pair of 2 units a side (W 15 L 2) interdigitated between dummies; mirror of 2 units a side (W 2 L 8)
    between dummies; the tail from a constant-gm beta multiplier with a kit res_high_po (core A), the output pfet
    (55 units) from a second beta multiplier whose resistor is a triode nfet gated two diodes above VSSA (core B),
    so neither follows VDDA; a start-up kick on core B and a current comparator starting core A from it; Miller
-   MIM about 1 pF with a res_high_po nulling resistor (about 60 kOhm) and a 0.13 pF MIM on N1.
+   MIM about 0.45 pF (15 x 15 um) with a res_high_po nulling resistor (about 60 kOhm) and a 0.13 pF MIM on N1.
 4. Schmitt buffer: its main load is eight pfets W 0.42 L 15 in series (W 0.42 L 20 fails the kit's ss model
    check); no model check is switched off.
 5. Benches: sw powers up as the sequencer does and reads its same-die probe from a device of its own; stab places
