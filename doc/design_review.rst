@@ -6,10 +6,14 @@ R1 to R12), and a second time by reading only (cases S1 to S4). The first cut ch
 that doc/plan_changes.md lists; that changed plan was reviewed by one reviewer who had only the
 specification, the plan and that list, by hand calculation with no simulation (findings C1 to C5); after
 the next changes (the feedforward capacitor, the hold switches, the Miller capacitor) by another such reviewer
-(findings D1 to D7). Each row gives the failing case, its
-severity, the fix or the reason for none, and the test or run that covers it. "Run" names a bench of
-``signoff/weighcorner.toml`` (``signoff sim signoff/weighcorner.toml BENCH ...``) or a make target whose
-output is committed under ``doc/runs/``. Figures named here are schematic (transistor level, unextracted).
+(findings D1 to D7). The first cut itself was reviewed as built (findings V1 to V8), and the change to loops
+that see the threshold by a fresh reviewer by hand (W1 to W6). The second cut's changes (doc/plan_changes.md,
+"Changes to the plan in the second cut", before its last re-sizing) were reviewed by one more fresh reviewer
+who had only the specification, the plan and that list, by hand and with small decks of its own (X1 to X5).
+Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers
+it. "Run" names a bench of ``signoff/weighcorner.toml`` (``signoff sim signoff/weighcorner.toml BENCH ...``)
+or a make target whose output is committed under ``doc/runs/``. Figures of rows R1 to D7 are the first cut's,
+schematic; rows V1 onwards say schematic or extracted.
 
 .. list-table::
    :header-rows: 1
