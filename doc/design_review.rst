@@ -243,13 +243,15 @@ schematic; rows V1 onwards say schematic or extracted.
      - The sigma of each switching point was 3.5 to 4.3 mV, the OA's offset 79 % of its variance, because the
        knob moved F by only 0.51 per mV.
      - Fixed by the lever (W1 to W6 below): the hump moves about 2.3 mV per knob mV; the OA's pair and mirror
-       were re-sized for their share. See the sensitivity tables for the shares.
+       were re-sized for their share. Sigma 1.11 to 1.27 mV, and 1.81 mV in range TF at ff, 1.98 V (30 samples,
+       extracted); margin_st 2.49 mV and margin_tf 3.28 mV at worst.
      - ``make sens`` (doc/runs/sens_first_cut.txt, doc/runs/sens.txt); rows margin_st, margin_tf.
    * - V3
      - serious
      - Drift 2.3 mV/K: the 20 and 30 C rows failed at tt.
      - Fixed by the same lever: sw at tt, 1.62 V printed 0.65 (range ST) and 0.59 mV/K (range TF) on the
-       schematic of the integrated loops.
+       schematic of the integrated loops; rows code_tt and code met on the extracted core (.ci/run on commit
+       6204cf2).
      - ``make doc/runs/r1_drift.txt`` (sw at tt, ss and ff, 20, 25 and 30 C); rows code_tt and code.
    * - V4
      - serious
@@ -281,8 +283,9 @@ schematic; rows V1 onwards say schematic or extracted.
      - moderate
      - Placement: the switching points sat 1 to 1.7 mV on the fast side at 1.62 V and moved 1.5 mV with the
        supply.
-     - Centred on the mismatch mean at 1.62 V on the extracted core (M2A, M2B); supply shift of the integrated
-       loops 0.19 / 0.09 mV at tt (schematic).
+     - Centred on the mismatch mean at 1.62 V on the extracted core (M2A, M2B): -0.17 and +0.42 mV from the
+       windows' middles (doc/runs/centre.txt). Not met: the supply shift of range ST, +1.67 mV between the
+       30-sample means at 1.62 and 1.98 V (range TF +0.10 mV), extracted; both margin rows hold at both supplies.
      - ``make doc/runs/centre.txt``; bench sw at tt, 1.62 and 1.98 V.
    * - W1
      - serious
@@ -345,5 +348,7 @@ schematic; rows V1 onwards say schematic or extracted.
    * - X5
      - minor
      - The settle budget no longer closes with margin once the soft release's ramp is added.
-     - The release ramp is 0.3 pF (about 0.5 us); settle printed 4.65 us at worst (ss, 125 C, schematic).
-     - rows settle, start.
+     - The release ramp is 0.13 pF (about 0.3 us) and the Miller capacitor 0.45 pF: settle 2.49 us at worst
+       (tt, 25 C, extracted). Row start misses at ss, 125 C (5.22 us): below about 0.4 V VOUT creeps to the
+       Schmitt buffer's falling threshold; pending with three attempts (doc/failures.md).
+     - rows settle, start (.ci/run on commit 6204cf2).

@@ -69,7 +69,61 @@ wc_seq (rtl/wc_seq.sv):
 | invalid | out | 1 | a failed force, an unsettled or inconsistent reading, or T_MAX passed |
 | busy | out | 1 | a measurement is running |
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from `.ci/run` on a clean clone of commit 6204cf2 with an empty HOME (the whole
+`signoff run` of both configurations; 19 minutes on 8 cores, 114 CPU-minutes) unless the row names another run.
+wc_core, the drawn core, is simulated from its extraction in every row (signoff's notes list only wc_forcer,
+wc_schmitt and the kit's standard cells as simulated from their SPICE; its table still labels the rows "on the
+schematic", as those two blocks are not drawn). Rows that the specification marks "transistors" are judged on the
+same netlists. Verdicts: signoff/wc_core.toml SIGNOFF PASS; signoff/weighcorner.toml SIGNOFF OPEN (not signed
+off: every item that failed stands in signoff/pending).
+
+| row | figure | limit | result | where (worst) |
+|---|---|---|---|---|
+| main_tt | code.ok | 1 | met: 1 | tt, 25 C, 1.62 and 1.98 V |
+| main | code.ok | 1 | met: 1 | every corner, 25 C, 1.62 and 1.98 V |
+| code_tt | code.ok | 1 | met: 1 | tt, 20 and 30 C, both supplies |
+| code | code.ok | 1 | met: 1 | every corner, 20 and 30 C, both supplies |
+| margin_st | sw.dist_st_mv, mean - 3 sigma | >= 0 mV | met: 2.49 mV | ss, 1.98 V, 30 samples |
+| margin_tf | sw.dist_tf_mv, mean - 3 sigma | >= 0 mV | met: 3.28 mV | tt, 1.98 V, 30 samples |
+| settle | settle.t_us | <= 5 us | met: 2.49 us | tt, 25 C |
+| pm | stab.pm_deg | >= 50 deg | met: 68.9 deg | ss |
+| pm (wc_core.toml) | stab.pm_deg | >= 50 deg | met: 68.9 deg | ss; wc_core alone, extracted |
+| start | settle.t_us | <= 5 us | not met: 5.22 us | ss, 125 C (pending, three attempts) |
+| no_false_high | noforce.out_peak_pct | <= 10 % | met: 0.0125 % | fs, 25 C |
+| idd_active | idd.active_ua | <= 50 uA | met: 45.9 uA | tt, 1.8 V, 27 C |
+| idd_pd | idd.pd_na | <= 200 nA | met: 12.1 nA | ff, 1.98 V, 125 C |
+| code_1v5 (stretch) | code.ok | 1 | met: 1 | every corner, 1.5 V, 20 and 30 C |
+| model_agree, miss_1v62 (stretch) | model.* | | not built yet | |
+| seq_bench, seq_reset, seq_derate, seq_route, slack rows | seq.*, flow.* | | not built yet | |
+| DRC, LVS, extraction of wc_core | | 0 errors, match | met | signoff/wc_core.toml |
+| fault_layout | LVS | caught | met | signoff/wc_core.toml |
+| fault_circuit | start | caught | pending | row start misses without the fault |
+
+The switching points, from the same run's sw bench (30 mismatch samples a point, extracted core, knob mV):
+
+| corner, supply | range ST mean | range ST sigma | range TF mean | range TF sigma |
+|---|---|---|---|---|
+| tt, 1.62 V | +7.33 | 1.20 | -7.08 | 1.23 |
+| tt, 1.98 V | +9.00 | 1.22 | -6.98 | 1.23 |
+| ss, 1.62 V | -7.62 | 1.17 | -23.17 | 1.25 |
+| ss, 1.98 V | -6.15 | 1.22 | -23.05 | 1.24 |
+| ff, 1.62 V | +22.76 | 1.11 | +8.80 | 1.23 |
+| ff, 1.98 V | +25.07 | 1.27 | +9.24 | 1.81 |
+
+At ss and ff the points are taken in the corner's own model section relative to its die, so the windows are
+those of the narrow devices (design review X2). Targets of the design that are not rows: sigma <= 1.6 mV (met
+but at ff, 1.98 V in range TF, 1.81 mV); centring at tt, 1.62 V within 0.5 mV of the window's middle (met: -0.17
+and +0.42 mV, doc/runs/centre.txt); supply shift <= 0.5 mV (range ST +1.67 mV, not met; range TF +0.10 mV).
+
+Recorded runs (make targets, outputs in doc/runs/, each naming its command and commit): the sensitivity tables of
+the first cut (doc/runs/sens_first_cut.txt: root sum 3.52 / 3.56 mV, the OA's mirror and pair 79 % of the
+variance, schematic) and of this core (doc/runs/sens.txt, schematic); the centring (doc/runs/centre.txt, extracted:
+mean less nominal +2.03 / +2.06 mV); the drift (doc/runs/r1_drift.txt); the crossings (doc/runs/crossings.txt);
+noforce on 30 mismatch samples (doc/runs/noforce_mismatch.txt); the order of sw's tries (doc/runs/sw_order.txt).
+One sw run takes 17 to 28 s of CPU on the extracted core (the same CI run), one code run CODECPU s (code at tt,
+1.62 V, 25 C, timed alone).
 
 ## Tools it needs
 
