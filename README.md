@@ -122,7 +122,7 @@ the first cut (doc/runs/sens_first_cut.txt: root sum 3.52 / 3.56 mV, the OA's mi
 variance, schematic) and of this core (doc/runs/sens.txt, schematic); the centring (doc/runs/centre.txt, extracted:
 mean less nominal +2.03 / +2.06 mV); the drift (doc/runs/r1_drift.txt); the crossings (doc/runs/crossings.txt);
 noforce on 30 mismatch samples (doc/runs/noforce_mismatch.txt); the order of sw's tries (doc/runs/sw_order.txt).
-One sw run takes 17 to 28 s of CPU on the extracted core (the same CI run), one code run CODECPU s (code at tt,
+One sw run takes 17 to 28 s of CPU on the extracted core (the same CI run), one code run about 61 s (code at tt,
 1.62 V, 25 C, timed alone).
 
 ## Tools it needs
