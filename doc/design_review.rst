@@ -250,8 +250,9 @@ schematic; rows V1 onwards say schematic or extracted.
      - serious
      - Drift 2.3 mV/K: the 20 and 30 C rows failed at tt.
      - Fixed by the same lever: sw at tt, 1.62 V printed 0.65 (range ST) and 0.59 mV/K (range TF) on the
-       schematic of the integrated loops; rows code_tt and code met on the extracted core (.ci/run on commit
-       6204cf2).
+       schematic of the integrated loops; on the extracted core at 1.62 V 0.64 / 0.59 (tt), 0.69 / 0.61 (ss),
+       0.69 / 0.59 mV/K (ff), ranges ST / TF (doc/runs/r1_drift.txt); rows code_tt and code met (.ci/run on
+       commit 6204cf2).
      - ``make doc/runs/r1_drift.txt`` (sw at tt, ss and ff, 20, 25 and 30 C); rows code_tt and code.
    * - V4
      - serious
@@ -338,7 +339,8 @@ schematic; rows V1 onwards say schematic or extracted.
      - moderate
      - The 20 and 30 C rows run nominal dies, 1 to 2 mV fast of the centred mean, which leaves less room for
        drift than the plan's 1.3 mV/K.
-     - Drift measured on nominal runs: 0.65 / 0.59 mV/K at tt (schematic).
+     - Drift measured on nominal runs: 0.59 to 0.69 mV/K at tt, ss and ff (extracted); rows code_tt and code
+       met at every corner, 20 and 30 C, both supplies.
      - rows code_tt, code; ``make doc/runs/r1_drift.txt``.
    * - X4
      - moderate
