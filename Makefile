@@ -120,7 +120,7 @@ doc/runs/r11_sign.txt: rtl venv layout
 # --- mismatch row for noforce): make records
 RSIM := signoff sim tools/records.toml
 CROSSINGS := x_ss_cold_low:-40 x_sf_cold_low:-40 x_ff_hot_low:125 x_fs_hot_low:125 x_ff_rc_high:125 x_ss_rc_low:-40
-NOFORCE_WORST ?= --corner fs --at temp=25   # the worst of noforce's nominal runs in .ci/run on commit 6204cf2 (0.0125 %)
+NOFORCE_WORST ?= --corner sf --at temp=-40   # the first cut's worst (doc/runs/r9_noforce.txt); the crossings run 30 samples at six more
 .PHONY: records
 records: doc/runs/crossings.txt doc/runs/noforce_mismatch.txt doc/runs/centre.txt doc/runs/r1_drift.txt
 # each block's shortest benches (settle: core, forcer and Schmitt; stab: the loop; noforce: start-up) once at
