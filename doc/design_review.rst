@@ -244,7 +244,8 @@ schematic; rows V1 onwards say schematic or extracted.
        knob moved F by only 0.51 per mV.
      - Fixed by the lever (W1 to W6 below): the hump moves about 2.3 mV per knob mV; the OA's pair and mirror
        were re-sized for their share. Sigma 1.11 to 1.27 mV, and 1.81 mV in range TF at ff, 1.98 V (30 samples,
-       extracted); margin_st 2.49 mV and margin_tf 3.28 mV at worst.
+       extracted); margin_st 2.49 mV and margin_tf 3.28 mV at worst. The OA's share of the variance fell from
+       79 % to about 19 % (doc/runs/sens.txt, schematic).
      - ``make sens`` (doc/runs/sens_first_cut.txt, doc/runs/sens.txt); rows margin_st, margin_tf.
    * - V3
      - serious

@@ -121,7 +121,7 @@ and +0.42 mV, doc/runs/centre.txt); supply shift <= 0.5 mV (range ST +1.67 mV, n
 
 Recorded runs (make targets, outputs in doc/runs/, each naming its command and commit): the sensitivity tables of
 the first cut (doc/runs/sens_first_cut.txt: root sum 3.52 / 3.56 mV, the OA's mirror and pair 79 % of the
-variance, schematic) and of this core (doc/runs/sens.txt, schematic); the centring (doc/runs/centre.txt, extracted:
+variance, schematic) and of this core (doc/runs/sens.txt, schematic: root sum 1.37 / 1.26 mV against a 30-sample sigma of 1.53 / 1.50 mV; M1 and M4 73 to 75 % of the variance, the OA's pair 14 %, its mirror 4 to 5 %; the sum of g S over the nfets -0.97 / -0.93); the centring (doc/runs/centre.txt, extracted:
 mean less nominal +2.03 / +2.06 mV); the drift (doc/runs/r1_drift.txt, extracted, 1.62 V, 20 to 30 C: 0.64 / 0.59 mV/K at tt, 0.69 / 0.61 at ss, 0.69 / 0.59 at ff, ranges ST / TF); the crossings (doc/runs/crossings.txt, extracted: settle and start 1.76 to 4.84 us but 5.21 us at fs, 125 C, 1.62 V; stab 69.8 to 90.2 deg, but at ss, -40 C, 1.62 V with nominal passives its 4 mV die collapsed; both in signoff/pending; noforce on 30 samples at each crossing at most 0.0114 %);
 noforce on 30 mismatch samples at sf, -40 C (doc/runs/noforce_mismatch.txt: at most 0.0129 %); the order of sw's tries (doc/runs/sw_order.txt).
 One sw run takes 17 to 28 s of CPU on the extracted core (the same CI run), one code run about 61 s (code at tt,
