@@ -74,7 +74,8 @@ wc_seq (rtl/wc_seq.sv):
 Every figure below comes from `.ci/run` on a clean clone of commit 6204cf2 with an empty HOME (the whole
 `signoff run` of both configurations; 19 minutes on 8 cores, 114 CPU-minutes) unless the row names another run;
 `.ci/run` on a clean clone of commit fffe020 (the same circuits and benches) printed the same figures and
-verdicts in 19 minutes, 126 CPU-minutes, with recorded runs sharing the machine.
+verdicts in 19 minutes, 126 CPU-minutes, with recorded runs sharing the machine, and so did `.ci/run` on a clean
+clone of commit 92ef317 (18 minutes, 123 CPU-minutes).
 wc_core, the drawn core, is simulated from its extraction in every row (signoff's notes list only wc_forcer,
 wc_schmitt and the kit's standard cells as simulated from their SPICE; its table still labels the rows "on the
 schematic", as those two blocks are not drawn). Rows that the specification marks "transistors" are judged on the
