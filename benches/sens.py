@@ -13,7 +13,6 @@ Run it at one corner with no mismatch: signoff sim signoff/weighcorner.toml sens
 """
 import math
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -22,6 +21,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import sw  # noqa: E402
 import wcdeck  # noqa: E402
+import wcnet  # noqa: E402
 from weighcorner import swpoint  # noqa: E402
 
 DELTA_MV = 2.0
@@ -43,18 +43,11 @@ def sigma_mv(kind, w, l):
 
 
 def subckts(text):
-    """{name: (ports, [instance lines])} of a netlist, continuation lines joined."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
+    """{name: (ports, [instance lines])} of a netlist (wcnet.logical_lines: continuations joined, comments
+    removed)."""
     out, cur = {}, None
-    for line in lines:
+    for line in wcnet.logical_lines(text):
         words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
         key = words[0].lower()
         if key == ".subckt":
             cur = words[1].lower()
@@ -62,7 +55,7 @@ def subckts(text):
         elif key == ".ends":
             cur = None
         elif cur and key.startswith("x"):
-            out[cur][1].append(line.split("$")[0].split())
+            out[cur][1].append(words)
     return out
 
 
