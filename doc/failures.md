@@ -240,3 +240,11 @@ Each entry names what was run (schematic unless said otherwise) and what was cha
   release ramp 8 x 8 um: 7.47 and 5.41 us; both: 2.63 and 5.22 us, settle at tt 2.49 us. Kept: both. Open: the
   hot tail (a higher falling threshold of the Schmitt buffer, or a pull-down of VOUT once F is negative near
   zero); row start stands in signoff/pending.
+
+## fault_circuit did not reach the simulated core
+- Seen: the planted fault patched only cells/wc_oa.spice, while every row simulates wc_core as extracted from
+  build/layout/wc_core.gds, which the drawing table in layout/wc_core.tcl makes; signoff copies the built
+  layout with the project, so the patched copy would have simulated the unpatched drawing.
+- Fix: the patch puts the slip in the cell file and in the drawing table alike (a designer who wrote it wrong
+  in both), and the [[fault]] entry remakes the copy's layout (build = "make layout"); a patched copy's
+  layout drew and extracted (270 cells).
