@@ -7,6 +7,7 @@
 #   make flat-check   sw, stab and settle at tt on the schematic, then again on an extraction-like flat wc_core
 #   make layout       wc_core drawn by Magic from the kit's generators (layout/wc_core.tcl) into build/layout/
 #   make layout-png   doc/wc_core_layout.png, a picture of that layout
+#   make datasheet    doc/datasheet.md and doc/plots/ from doc/runs/signoff_run.txt and short runs of its own
 #   make geomcheck    every MOS geometry of cells/ through the kit's model check in tt ss ff sf fs (-40, 25, 125 C)
 #   make venv         the Python packages the project imports, in .venv (requirements.txt)
 #   make clean        remove what these targets build
@@ -20,7 +21,7 @@ RTL      := rtl/wc_seq.sv
 COSIM    := rtl/wc_seq_cosim.sv
 SEQ_TB   := tests/rtl/tb_wc_seq.sv
 
-.PHONY: all rtl seq-test clean venv run test pytest signoff review-runs sens geomcheck flat-check
+.PHONY: all rtl seq-test clean venv run test pytest signoff review-runs sens geomcheck flat-check datasheet
 .DEFAULT_GOAL := all
 
 all: rtl
@@ -153,6 +154,18 @@ doc/runs/sens_first_cut.txt: rtl venv
 	git archive $(FIRST_CUT) cells | tar -x -C build/first_cut
 	ln -s $(CURDIR)/.venv build/first_cut/.venv
 	cd build/first_cut && $(SENS_RUN)
+
+# --- the datasheet: doc/datasheet.md and doc/plots/ from the runs it names -----------------------------
+# doc/runs/signoff_run.txt gathers the figures of the last whole `signoff run signoff/weighcorner.toml` (make test
+# leaves it in build/signoff/weighcorner); make datasheet adds its own short runs (vth, settle, model).
+DS_SIM := signoff sim signoff/weighcorner.toml
+doc/runs/signoff_run.txt: venv
+	$(REC) $@ $(PY) tools/harvest.py build/signoff/weighcorner
+datasheet: rtl venv layout
+	rm -rf build/datasheet
+	$(DS_SIM) vth --corner tt,ss,ff,sf,fs --at temp=25 --out build/datasheet/vth
+	$(DS_SIM) settle --corner tt,ss,ff --at temp=25 -j 3 --out build/datasheet/settle
+	$(PY) tools/datasheet.py
 
 clean:
 	rm -f $(BUILD)/wc_seq.vvp $(BUILD)/tb_wc_seq.vvp

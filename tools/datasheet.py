@@ -110,15 +110,17 @@ def plt():
     return p
 
 
-def plot_force_release():
+def plot_force_release(lim):
     """OUT and VOUT through a whole measurement at tt, ss and ff, 25 C (settle's transient, the corner's die)."""
     from spicelib import RawRead
+    vdd = {c["name"]: c["vdd"] for c in lim["corner"]}
     p = plt()
     fig, axes = p.subplots(2, 1, figsize=(6.4, 3.6), sharex=True)
     seq = wcdeck.Sequence()
     n = 0
     for d in sorted((DS / "settle" / "spec" / "settle").glob("*")):
         c, t, v = where_key(d.name)
+        v = v or vdd[c]
         raw = d / "settle.raw"
         if not raw.exists():
             raise DatasheetError(f"{raw}: missing")
@@ -254,12 +256,6 @@ def vth_table(vth):
     return "\n".join(out)
 
 
-def timing(k):
-    us = lambda n: f"{n / MHZ:g} us"
-    one = k["T_PU"] + len(k["ranges"]) * (1 + k["T_F"] + k["T_W"] + k["T_S"])
-    return k, us, one
-
-
 def model_section():
     """The model's figures at the corners and its plots; filled from the model bench's runs."""
     raise DatasheetError("model section: not written yet")
@@ -269,7 +265,7 @@ def main():
     lim, pend = limits(), pending()
     head, verdict, rows, sw = record()
     vth = figures("vth")
-    n_settle = plot_force_release()
+    n_settle = plot_force_release(lim)
     k = wcdeck.seq_counts()
     us = lambda n: f"{n / MHZ:g} us"
     one = k["T_PU"] + len(k["ranges"]) * (1 + k["T_F"] + k["T_W"] + k["T_S"])
