@@ -1,6 +1,6 @@
 # weighcorner: build and check targets.
 #   make / make rtl   build/wc_seq.vvp, the sequencer for ngspice's d_cosim (simulation="ivlng")
-#   make seq-test     the sequencer's self-checking Icarus bench (tests/rtl/tb_wc_seq.sv)
+#   make seq-test     the sequencer's self-checking Icarus bench around the macro's behavioural model (benches/seq.py)
 #   make run          set-up, then the whole monitor at tt (1.8 V, 25 C) reads its code (signoff sim, bench code)
 #   make test         set-up, then the tests: pytest, the sequencer's bench, and `signoff run` whole on each
 #                     configuration in signoff/ (the last line of each is signoff's verdict)
@@ -18,7 +18,6 @@ IVFLAGS  := -g2012 -Wall
 BUILD    := build
 RTL      := rtl/wc_seq.sv
 COSIM    := rtl/wc_seq_cosim.sv
-SEQ_TB   := tests/rtl/tb_wc_seq.sv
 
 .PHONY: all rtl seq-test clean venv run test pytest signoff review-runs sens geomcheck flat-check
 .DEFAULT_GOAL := all
@@ -32,11 +31,9 @@ rtl: $(BUILD)/wc_seq.vvp
 $(BUILD)/wc_seq.vvp: $(COSIM) $(RTL) | $(BUILD)
 	$(IVERILOG) $(IVFLAGS) -s wc_seq_cosim -o $@ $(COSIM) $(RTL)
 
-$(BUILD)/tb_wc_seq.vvp: $(SEQ_TB) $(RTL) | $(BUILD)
-	$(IVERILOG) $(IVFLAGS) -s tb_wc_seq -o $@ $(SEQ_TB) $(RTL)
-
-seq-test: $(BUILD)/tb_wc_seq.vvp
-	$(VVP) -n $<
+# the same script as signoff's bench seq, in build/seq; --strict fails on any failure or unknown output
+seq-test:
+	python3 benches/seq.py --strict
 
 $(BUILD):
 	mkdir -p $@
@@ -155,7 +152,8 @@ doc/runs/sens_first_cut.txt: rtl venv
 	cd build/first_cut && $(SENS_RUN)
 
 clean:
-	rm -f $(BUILD)/wc_seq.vvp $(BUILD)/tb_wc_seq.vvp
+	rm -f $(BUILD)/wc_seq.vvp
+	rm -rf $(BUILD)/seq
 	rm -rf $(BUILD)/layout
 
 # --- layout: wc_core drawn by Magic from the kit's device generators (layout/wc_core.tcl) ---------------------

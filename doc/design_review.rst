@@ -146,7 +146,8 @@ schematic; rows V1 onwards say schematic or extracted.
      - A start held high for longer than a measurement restarts it, or an old code is read as new.
      - Fixed: start passes a two-flop synchroniser and acts on its rising edge; code, valid and invalid hold
        until the next accepted start, which clears them.
-     - ``make seq-test`` (tests/rtl/tb_wc_seq.sv: a start held for three measurements, a start while busy).
+     - bench seq, row seq_bench, and ``make seq-test`` (tests/rtl/tb_wc_seq.sv: a start held for three
+       measurements, a start while busy).
    * - C1
      - serious
      - With the loop crossover at 40 to 110 kHz 8 mV beyond the switching point, a die 7.5 mV on the collapse
