@@ -13,7 +13,6 @@
 #   make clean        remove what these targets build
 
 IVERILOG ?= iverilog
-VVP      ?= vvp
 IVFLAGS  := -g2012 -Wall
 
 BUILD    := build

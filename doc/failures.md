@@ -248,3 +248,21 @@ Each entry names what was run (schematic unless said otherwise) and what was cha
 - Fix: the patch puts the slip in the cell file and in the drawing table alike (a designer who wrote it wrong
   in both), and the [[fault]] entry remakes the copy's layout (build = "make layout"); a patched copy's
   layout drew and extracted (270 cells).
+
+## Sequencer bench: Icarus 13 and the macro model's late collapses
+- Seen: the bench's first run (Icarus 13.0) counted 45 010 unknown outputs while every output printed 0 or 1.
+  Cause: in Icarus 13.0 `$isunknown` of a two-bit concatenation reads 1 (`$isunknown({b, b})` with b = 0);
+  three-bit concatenations, variables and literals read right. Fix: a reduction xor (`^v === 1'bx`) in the
+  bench and the model.
+- Seen: case LATE_ONCE made no retry and LATE_TF retried only once. Cause: the arguments of a task started in
+  `fork ... join_none` were evaluated when the child ran, after the parent had already counted the collapse;
+  Icarus also refuses an `automatic` variable there. Fix: a delayed nonblocking assignment of the change number
+  (`due <= #(delay) gen`), whose delay is evaluated at once.
+- Seen: LATE_ST (a typical die, both range ST tries late) read valid code 1. Cause: the range change from TF to
+  ST while OUT was high started a collapse and used up the first late count. Fix: only a release (FORCE
+  falling) takes a late count.
+- Seen: a `case` on a string in a bench task gave `VVP ERROR: %cmp/u operand width mismatch`, and every branch
+  compared unequal. Fix: integer phase codes.
+- Open: slips of wc_seq.sv tried on scratch copies were caught by the bench (eleven by failures, one by the reset
+  test), but the first sample taken from the first synchroniser flop instead of the second only moves the
+  sample one cycle, and the bench cannot tell it apart.
