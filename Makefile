@@ -8,6 +8,7 @@
 #   make layout       wc_core drawn by Magic from the kit's generators (layout/wc_core.tcl) into build/layout/
 #   make layout-png   doc/wc_core_layout.png, a picture of that layout
 #   make geomcheck    every MOS geometry of cells/ through the kit's model check in tt ss ff sf fs (-40, 25, 125 C)
+#   make flow         the sequencer through the kit's stock OpenROAD flow and OpenSTA at slow and fast (benches/flow.py, into build/flow)
 #   make venv         the Python packages the project imports, in .venv (requirements.txt)
 #   make clean        remove what these targets build
 
@@ -178,3 +179,9 @@ build/layout/wc_core.sch.spice: $(CORE_CELLS)
 layout-png: layout
 	klayout -b -r layout/png.py -rd gds=build/layout/wc_core.gds -rd png=doc/wc_core_layout.png \
 	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+# --- the sequencer through the kit's stock OpenROAD flow (ORFS in $FLOW_HOME, sky130hd), then OpenSTA at the slow
+# --- and fast Liberty corners with a 5 % derate: the signoff bench flow, run here into build/flow ------------------
+.PHONY: flow
+flow: venv
+	$(PY) benches/flow.py build/flow
