@@ -266,3 +266,14 @@ Each entry names what was run (schematic unless said otherwise) and what was cha
 - Open: slips of wc_seq.sv tried on scratch copies were caught by the bench (eleven by failures, one by the reset
   test), but the first sample taken from the first synchroniser flop instead of the second only moves the
   sample one cycle, and the bench cannot tell it apart.
+
+## Flow: the kit's hot slow view is not the slowest at 1.60 V
+- Seen: the first flow runs repaired and timed the slow corner at ss 100 C 1.60 V (routed wc_seq, max RC, 5 %
+  derate). Timing the same routed design with the other slow views gave worst setup 13.08 ns at ss -40 C
+  1.60 V, 13.82 ns at ss 100 C 1.60 V and 14.20 ns at ss -40 C 1.76 V; at the fast end hold was 0.208 ns at ff
+  -40 C 1.95 V, 0.222 ns at ff 100 C 1.95 V and 0.278 ns at ff 100 C 1.65 V.
+- Cause: temperature inversion: near 1.6 V the kit's cells are slower cold than hot.
+- Fix: the flow's slow corner is ss -40 C 1.60 V (flow/config.mk); the fast one stays ff -40 C 1.95 V. The rerun
+  gave setup 13.09 ns and hold 0.680 ns at slow, with 257 cells (252 before).
+- Open: OpenSTA lists three drivers without parasitics, the clock tree's dummy loads clkload0 to clkload2,
+  whose outputs are unconnected; nothing checks that every other net is annotated.
