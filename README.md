@@ -69,6 +69,40 @@ wc_seq (rtl/wc_seq.sv):
 | invalid | out | 1 | a failed force, an unsettled or inconsistent reading, or T_MAX passed |
 | busy | out | 1 | a measurement is running |
 
+wc_analog, behavioural view (rtl/wc_analog.sv; not synthesisable, supplies left out), for the sequencer's bench
+and for SoC integrators:
+
+| port | direction | function |
+|---|---|---|
+| OUT | out | low in PD and while HOLD; high while forced; after release high when the die is slower than the selected range's point, else low T_COLLAPSE later |
+| PD | in | high: power-down, OUT low |
+| HOLD | in | high: VOUT held at 0, OUT low |
+| FORCE | in | high: VOUT lifted, OUT high (unless FORCE_FAILS) |
+| RANGE | in | 1 range ST, 0 range TF; read at release and at each change while released |
+
+| parameter | type | default | meaning |
+|---|---|---|---|
+| SLOW_ST | bit | 0 | die slower than range ST's point (slow die) |
+| SLOW_TF | bit | 0 | die slower than range TF's point (typical or slow die) |
+| T_COLLAPSE | realtime | 2.49 us | release to OUT low (row settle, tt, 25 C, extracted core) |
+| FORCE_FAILS | bit | 0 | FORCE does not lift VOUT |
+| N_LATE | int | 0 | the first N_LATE collapsing releases after PD falls take T_LATE |
+| T_LATE | realtime | 8.25 us | between wc_seq's two samples at its default counts |
+
+## The sequencer as logic
+
+The bench seq (`signoff sim signoff/weighcorner.toml seq`, or `make seq-test`) runs tests/rtl/tb_wc_seq.sv in
+Icarus: one sequencer and one behavioural macro for each case: each code, an inconsistent reading, a failed
+force, unsettled readings, T_MAX in each range, held and repeated starts, and reset in four phases, with
+per-cycle checks of the outputs' order. It prints `failures` and `unknown_outputs` (x or z on any output at any
+clock edge after reset is first asserted).
+
+The bench flow (benches/flow.py, `make flow`) takes rtl/wc_seq.sv through the kit's stock OpenROAD flow (ORFS,
+sky130hd, 50 MHz, die 90 x 90 um, repaired at ss -40 C 1.60 V and ff -40 C 1.95 V: near 1.6 V the kit's cells
+are slower cold than hot). OpenSTA then reads the routed design with its extraction, one corner a session: the
+slow corner with max RC, the fast with min RC, a 5 % derate early and late, read back from the session. One
+run takes about 2.3 CPU-minutes (104 s on 2 cores).
+
 ## Results
 
 Every figure below comes from `.ci/run` on a clean clone of commit 6204cf2 with an empty HOME (the whole
