@@ -1,27 +1,26 @@
-* loopop: the two loops open (VOUT a swept source, range ST), at the hump of F = V2 - V1 near the
-* switching point (design review R2): VOUT at the hump, V1, V3, I(M4) and the poles of nodes V2 and V3
-* (an AC current injected into each node in turn, VOUT held).
-* M4 is many separate instances: I(M4), their sum, is read as M3's current, which by KCL at V2 is the same
-* (the OA's gates and the injection carry no DC current). The V3 pole is measured like the V2 pole, so it
-* counts every instance's gate and the feedforward capacitor.
+* loopop: the two loops open at the hump of F = V2 - V1, range ST (design review R2)
+* I(M4), the sum of its instances, is read as M3's current: the same by KCL at V2, as the OA's gates and
+* the injections carry no DC current.
 .include cells/wc_loop_sense.spice
 .include cells/wc_loop_ref.spice
+* loops, VOUT swept
 VDDA vdda 0 {vdd}
 VOUT vout 0 DC 0.7 AC 0
 VRANGE range 0 {vdd}
 XSENSE vout v1 range vdda 0 wc_loop_sense
 XREF vout v2 0 wc_loop_ref
-* AC injections, one at a time
+* AC injections in turn
 IINJ 0 v2 DC 0 AC 1
 IINJ3 0 xref.v3 DC 0 AC 0
-* the OA's input gates load V1 and V2 (about 0.25 pF each)
+* OA gate load
 CL1 v1 0 0.25p
 CL2 v2 0 0.25p
 .control
 save v(vout) v(v1) v(v2) v(xref.v3) @m.xref.xm3.msky130_fd_pr__nfet_01v8[id]
 dc vout 0.2 1.4 0.002
 let f = v(v2) - v(v1)
-* the hump: index of the largest F (meas when fails at a tangent)
+* the hump, the largest F
+* By index: meas when fails at a tangent.
 let nf = length(f)
 let ii = 0
 let imax = 0
@@ -35,6 +34,7 @@ let vhump = v(vout)[imax]
 let fmax = f[imax] * 1000
 echo "vhump = $&vhump"
 echo "fmax_mv = $&fmax"
+* operating point at the hump
 alter vout dc = $&vhump
 op
 let i_m4_ua = @m.xref.xm3.msky130_fd_pr__nfet_01v8[id] * 1e6

@@ -1,27 +1,30 @@
-* noforce: power-up without a force pulse (design review R9), both ranges, in two orders: as the
-* sequencer orders it (PD falls at 0.1 us, HOLD falls 2 us later) and with HOLD released together with PD
-* (1 ns edges). VOUT must stay near 0 and OUT must never rise: prints out_peak_pct (peak OUT over VDDA,
-* %, worst case), vout_peak_mv (peak VOUT after HOLD falls, worst case) and vout_end_mv (VOUT at the end).
+* noforce: power-up without force, both ranges, two orders (design review R9)
+* HOLD falls 2 us after PD, as the sequencer has it, or with PD. Prints worst cases: out_peak_pct (peak OUT
+* over VDDA), vout_peak_mv (peak VOUT after HOLD falls) and vout_end_mv (VOUT at the end).
 .include cells/wc_analog.spice
 .include benches/wc_drivers.spice
 .param wc_range=0 wc_thold=2.1u
+* supplies and pins
 VDDA vdda 0 {vdd}
 VSSA vssa 0 0
 VPD pd_s 0 PWL(0 {vdd} 0.1u {vdd} 0.101u 0)
 VHOLD hold_s 0 PWL(0 {vdd} {wc_thold} {vdd} {wc_thold+1n} 0)
 VFORCE force_s 0 0
 VRANGE range_s 0 {wc_range*vdd}
+* drivers, macro, OUT load
 XDRV pd_s hold_s force_s range_s pd_a hold_a force_a range_a vdda vssa wc_drivers
 XDUT out pd_a hold_a force_a range_a vdda vssa wc_analog
 XLOAD out vssa vssa vdda vdda outb sky130_fd_sc_hd__inv_1
+* VDDA, read in .control
 VREF vref 0 {vdd}
-* KLU: a third less CPU, the same figures (tt, -40 to 125 C)
+* KLU solver
 .option klu
 .control
 save out xdut.vout vref
 let out_pk = 0
 let vout_pk = 0
 let vout_end = 0
+* worst over ranges and orders
 foreach rg 0 1
   foreach th 2.1e-6 0.1e-6
     alterparam wc_range = $rg

@@ -1,6 +1,6 @@
-* vth: constant-current thresholds at this corner (drain current 100 nA x W/L, VDS = VGS)
-* The loops' narrow nfet (W 0.42 L 0.5, M1 and M4) is what the monitor reads; the wide nfet W 4 L 8 is the
-* kit's usual reference, and the pfet W 4 L 8 stands for the OA's input pair.
+* vth: constant-current thresholds at this corner, 100 nA x W/L, VDS = VGS
+* The narrow nfet is the loops' M1 and M4, which the monitor reads; the wide nfet is the kit's usual
+* reference; the pfet stands for the OA's input pair.
 .param wn=4 lnn=8 wp=4 lpp=8 wl=0.42 ll=0.5
 vdd vdd 0 {vdd}
 * wide nfet diode
@@ -13,6 +13,7 @@ xl dl dl 0 0 sky130_fd_pr__nfet_01v8 w={wl} l={ll} ad={wl*0.29} as={wl*0.29} pd=
 ip dp 0 dc 0
 xp dp dp vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lpp} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 .control
+* 100 nA x W/L
 alter in dc = 50e-9
 alter il dc = 84e-9
 alter ip dc = 50e-9

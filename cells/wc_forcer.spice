@@ -1,11 +1,10 @@
-* wc_forcer: force-up and hold-down of VOUT (weighcorner, schematic).
-* FORCE high: MPF lifts VOUT to near VDDA; HOLD high: MNH holds VOUT at 0.
-* The force is slew-limited, not weak: a starved inverter drives MPF's gate FB and a MIM from FB to VOUT makes a
-* Miller integrator, so the peak current stays low while MPF ends in triode a few tens of mV below VDDA.
+* wc_forcer: force and hold of VOUT, weighcorner
+* The force is slew-limited, not weak: the starved inverter and CM from FB to VOUT make a Miller integrator,
+* so the peak current stays low while MPF ends in triode a few tens of mV below VDDA.
 .subckt wc_forcer VOUT FORCE HOLD VDDA VSSA
 * FORCE inverter
 XMPI FB FORCE VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ FB up fast at release; L 0.5 for leakage
-XMNIA FB FORCE NI VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved, 2 to 4 uA with XMNIB: the slew with CM; L 20 fails at ss
+XMNIA FB FORCE NI VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved, 2 to 4 uA with XMNIB: the slew; L 20 fails at ss
 XMNIB NI FORCE VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * slew capacitor
 XCM FB VOUT sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ about 0.1 pF: the peak current

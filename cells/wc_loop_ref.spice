@@ -1,15 +1,11 @@
-* wc_loop_ref: the reference loop of weighcorner (schematic).
-* M5 over M6, two diodes in series from VOUT, make V3; M4 (gate V3) pulls V2 down and M3, a diode from VOUT, lifts
-* it: V2 = VOUT - VGS3(I4) (the second loop of "Metal-Oxide-Semiconductor-Only Process Corner Monitoring Circuit",
-* section III, eq. (3)). M4 is 48 separate minimum-width instances, like M1 in wc_loop_sense: its threshold raises
-* F, and the kit moves a narrow instance about twice as far as a wide one. M5, whose threshold raises F least, is
-* one wide device, so the V3 stack carries current for speed at no cost in instances.
-* V2 and V3 carry tens of nA, so their capacitive division sets their fast response: a coupling from VOUT
-* onto V2 above the DC slope of V2 puts a right-half-plane zero into the loop gain near the crossover, and
-* a V3 that overshoots its DC slope on a fast step holds a die high for microseconds after its collapse.
+* wc_loop_ref: reference loop of weighcorner
+* V2 = VOUT - VGS3(I4), the second loop of "Metal-Oxide-Semiconductor-Only Process Corner Monitoring Circuit",
+* section III, eq. (3). M4 is 48 narrow instances, as M1 of the sense loop: the kit shifts each instance by its
+* own width factor, and M4's threshold raises F. M5, whose threshold raises F least, is wide, for speed.
+* V2 and V3 carry tens of nA, so their fast response is the capacitive division from VOUT (M3's gate, CFF).
 .subckt wc_loop_ref VOUT V2 VSSA
-* V3 stack
-XM5 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 36 instances of 7 um: 27 times M6's W/L lifts V3 so that the 48 narrow M4 instances carry about 16 nA at the hump; wide (W/L 500), so that V3 is fast at no cost in instances
+* V3 stack, 36 M5 instances
+XM5 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ W/L 500, 27 times M6's: V3 high enough for about 16 nA in M4 at the hump
 XM5_2 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XM5_3 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XM5_4 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -47,9 +43,9 @@ XM5_35 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14
 XM5_36 VOUT VOUT V3 VSSA sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XM6 V3 V3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=18.6 l=1 ad=5.394 as=5.394 pd=37.78 ps=37.78 $ 18.6 um^2 for matching (its threshold lowers F)
 * M3 diode
-XM3 VOUT VOUT V2 VSSA sky130_fd_pr__nfet_01v8 w=2.2 l=7.5 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ W/L 0.29 sets V2 about 0.17 V at the hump, equal to V1; 16.5 um^2, as its gate couples VOUT onto V2
+XM3 VOUT VOUT V2 VSSA sky130_fd_pr__nfet_01v8 w=2.2 l=7.5 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ W/L 0.29: V2 about 0.17 V at the hump, equal to V1; 16.5 um^2, no more: its gate couples VOUT onto V2 (a right-half-plane zero)
 * M4, 48 narrow instances
-XM4 V2 V3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width for the knob's lever; 48 for 10 um^2 (matching)
+XM4 V2 V3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width (lever); 48 for 10 um^2 (matching)
 XM4_2 V2 V3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM4_3 V2 V3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM4_4 V2 V3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -98,5 +94,5 @@ XM4_46 V2 V3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 XM4_47 V2 V3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM4_48 V2 V3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * feedforward to V3
-XCFF V3 VOUT sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ about 0.17 pF: V3 follows a fast step of VOUT by a little more than its DC slope; top plate on V3
+XCFF V3 VOUT sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ about 0.17 pF: V3 a little above its DC slope on a fast step; more overshoots and holds dies high; top plate on V3
 .ends wc_loop_ref

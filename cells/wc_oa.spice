@@ -1,21 +1,13 @@
-* wc_oa: two-stage Miller OA of weighcorner (schematic)
-* Stage 1: pfet_01v8 pair (body at TAIL) over an nfet_01v8 mirror. Stage 2: nfet common source with a
-* pfet current-source load. Miller MIM with a kit nulling resistor. OUT rises when INP > INN.
-* Bias, MOS only, from two self-biased cores; neither follows VDDA:
-*   core A (tail): constant gm, n VT ln 8 over a kit resistor, so the pair's gm is flat in temperature;
-*   core B (output pfet): a beta multiplier whose resistor is a long nfet in triode gated two nfet
-*   thresholds above VSSA; its current rises when cold and with the NMOS threshold, where the loops
-*   draw the most (design review R8).
-* PD high: PB and PA to VDDA (every pfet off), G2, SU and XA to VSSA, NS cut from VSSA, N1 to VDDA so
-*   the stage-2 nfets hold OUT at VSSA (R9). FORCE high: N1 to VSSA, stage 2 off (R7).
-* PD and FORCE are 0/VDDA logic levels, never both high. ad=as=W*0.29, pd=ps=2*W+0.58 (W in total).
-* Layout rows: pair XMIPD1 A B B A XMIPD2 (A = XMIP1/2, B = XMIN1/2);
-*   mirror XMMD1 A B B A XMMD2 (A = XMM1A/B, B = XMM2A/B).
+* wc_oa: two-stage Miller OA of weighcorner
+* Two self-biased cores, neither following VDDA: core A (constant gm) feeds the tail; core B feeds the output
+* pfet, with a current that rises when cold and with the NMOS threshold, where the loops draw most (design
+* review R8). PD high holds OUT at VSSA through stage 2 (design review R9); FORCE high turns stage 2 off
+* (design review R7). PD and FORCE are never both high.
 .subckt wc_oa INP INN OUT PD FORCE VDDA VSSA
 
 * PD inverter
 XMVP PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives gates only; L 1 for leakage
-XMVN PDB PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives gates only; L 1 for leakage
+XMVN PDB PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * core B, pfet mirror
 XMPB PB PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference diode: the unit finger of every pfet mirror
@@ -63,13 +55,15 @@ XMAK6 PA GA SA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 XMAK7 PA GA SA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMAK8 PA GA SA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRA SA VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=135 $ about 135 kOhm: 0.53 uA at tt
+* core A, start-up
 XMAS1 XA PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a small copy of core B into XA
 XMAS2 XA GA VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds XA low once core A runs
 XMAS3 PA XA VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kick: pulls PA down while XA is high
 XMASD XA PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ XA low in PD
-XMPAU PA PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PD: PA to VDDA, tail off
+* core A, power-down
+XMPAU PA PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PA to VDDA, tail off
 
-* tail
+* tail mirror
 XMT TAIL PA VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 6 units: 2 to 4 uA, gm flat
 XMT_2 TAIL PA VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT_3 TAIL PA VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -78,26 +72,29 @@ XMT_5 TAIL PA VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 XMT_6 TAIL PA VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
-XMIP1 N1 INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 2 units a side, 60 um^2 a side: a larger pair ties V2 to V1 above the crossover
+XMIP1 N1 INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 2 units a side (60 um^2): a larger pair ties V2 to V1 above the crossover
 XMIP2 N1 INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMIN1 NM INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMIN2 NM INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMIPD1 TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ dummy, row end
-XMIPD2 TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ dummy, row end
+* pair dummies, row ends
+XMIPD1 TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMIPD2 TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * nfet mirror load
 XMM1A NM NM NS VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode; W/L 0.25 a unit: low gm against the pair's (offset)
 XMM1B NM NM NS VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMM2A N1 NM NS VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output, same units
 XMM2B N1 NM NS VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMMD1 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy, row end
-XMMD2 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy, row end
-XMNS NS PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PD: cuts the path from N1 (held high) through the pair
+* mirror dummies, row ends
+XMMD1 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMD2 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror power-down
+XMNS NS PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cuts the path from N1 (held high) through the pair
 
 * second stage
 XM2N1 OUT N1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion for gm (second pole)
 XM2N2 OUT N1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMO OUT PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 55 units: 49 uA at 1.62 V, -40 C, VOUT 1.3 V (R8: 1.5 x 30 uA)
+XMO OUT PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 55 units: 49 uA at 1.62 V, -40 C, VOUT 1.3 V, for 1.5 x 30 uA (design review R8)
 XMO_2 OUT PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMO_3 OUT PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMO_4 OUT PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -152,6 +149,7 @@ XMO_52 OUT PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 XMO_53 OUT PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMO_54 OUT PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMO_55 OUT PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* N1 in power-down and force
 XMN1U N1 PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PD: N1 to VDDA
 XMN1F N1 FORCE VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ FORCE: N1 to VSSA
 

@@ -277,3 +277,11 @@ Each entry names what was run (schematic unless said otherwise) and what was cha
   gave setup 13.09 ns and hold 0.680 ns at slow, with 257 cells (252 before).
 - Open: OpenSTA lists three drivers without parasitics, the clock tree's dummy loads clkload0 to clkload2,
   whose outputs are unconnected; nothing checks that every other net is annotated.
+
+## Comments moved from the netlists and decks
+- benches/code.sp: KLU took about a quarter less CPU than the default solver, with the same code and VOUT at the
+  end of each force within 0.1 mV (tt, ss, ff, sf and fs, 1.62 V, 25 C, schematic); a 2 ns largest step took the
+  clock's edges without rejected steps.
+- benches/noforce.sp: KLU took about a third less CPU, with the same figures (tt, -40 to 125 C).
+- benches/cosim_smoke.sp: with the bridge's in_low and in_high at 0.6 and 1.2 V, the counts read in the deck's
+  event print ran 20 % short, as Icarus counted each 0->x->1 on the clock ramp as two rising edges.
