@@ -54,10 +54,10 @@ XM1_46 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.121
 XM1_47 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM1_48 VOUT VOUT V1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * M2A, base part
-XM2A V1 VOUT S2A VSSA sky130_fd_pr__nfet_01v8 w=2.32 l=20 ad=0.6728 as=0.6728 pd=5.22 ps=5.22 $ W/L 0.116: range ST's point on the extracted core; 46 um^2, as its threshold lowers F
+XM2A V1 VOUT S2A VSSA sky130_fd_pr__nfet_01v8 w=2.56 l=20 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 $ W/L 0.128: range ST's point on the extracted core; 51 um^2, as its threshold lowers F
 XSWA S2A VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always on, matched to XSWB; about 1/100 of M2A's resistance, so the points do not follow VDDA
 * M2B, range TF part
-XM2B V1 VOUT S2B VSSA sky130_fd_pr__nfet_01v8 w=4.72 l=19 ad=1.3688 as=1.3688 pd=10.02 ps=10.02 $ W/L 0.248, 2.1 times M2A: lowers V1, moves the point 15 mV towards ff
+XM2B V1 VOUT S2B VSSA sky130_fd_pr__nfet_01v8 w=4.72 l=19 ad=1.3688 as=1.3688 pd=10.02 ps=10.02 $ W/L 0.248, 1.9 times M2A: lowers V1, moves the point 15 mV towards ff
 XSWB S2B RANGEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on when RANGE = 0, range TF (design review R11)
 * RANGE inverter
 XRIP RANGEB RANGE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 for leakage

@@ -10,7 +10,7 @@ set devices {
     ln   M1     48  n  0.42  0.5   1   VOUT   VOUT   V1     VSSA
     ln   M4     48  n  0.42  0.5   1   V2     V3     VSSA   VSSA
     lw   SWA     1  n  4     0.5   1   S2A    VDDA   VSSA   VSSA
-    lw   M2A     1  n  2.32  20    1   V1     VOUT   S2A    VSSA
+    lw   M2A     1  n  2.56  20    1   V1     VOUT   S2A    VSSA
     lw   M3      1  n  2.2   7.5   1   VOUT   VOUT   V2     VSSA
     lw   M2B     1  n  4.72  19    1   V1     VOUT   S2B    VSSA
     lw   SWB     1  n  4     0.5   1   S2B    RANGEB VSSA   VSSA
