@@ -239,7 +239,18 @@ Each entry names what was run (schematic unless said otherwise) and what was cha
 - Attempts (settle at ss and tt, -40, 25 and 125 C, extracted): Miller 15 x 15 um: 2.74 and 5.67 us at ss;
   release ramp 8 x 8 um: 7.47 and 5.41 us; both: 2.63 and 5.22 us, settle at tt 2.49 us. Kept: both. Open: the
   hot tail (a higher falling threshold of the Schmitt buffer, or a pull-down of VOUT once F is negative near
-  zero); row start stands in signoff/pending.
+  zero).
+- Fix (fourth attempt): the Schmitt buffer's input nfets W 4 and W 8 (were 10 and 20) raise both thresholds by
+  about nVT ln 2.5: the falling threshold at ss, 125 C, 1.62 V from 0.263 to 0.313 V (a DC sweep of the buffer
+  alone, schematic), 0.221 to 0.269 V in the kit section with fast NMOS and slow PMOS at 125 C. settle at every
+  corner, -40, 25 and 125 C (extracted core): start at most 3.71 us (ss, 125 C), settle at tt 1.72 us; at the
+  crossing fs, 125 C, 1.62 V 3.66 us (was 5.21); the planted fault fault_circuit then reads the whole wait,
+  8.5 us (a patched copy with its layout remade, ss and tt, -40 and 125 C).
+- Side effect: with OUT falling earlier, range ST's switching point as the sequencer reads it moved +1.6 mV at
+  tt, 1.62 V (sw, extracted core: +5.30 to +6.90 mV; range TF unchanged), since dies near the point collapse
+  through a bottleneck longer than the wait (design review R5). Re-centred with M2A W 2.56 (was 2.32; W 2.40
+  gave -0.48 mV on ST, -0.16 mV on TF): nominal +5.47 / -9.61 mV at tt, 1.62 V, the targets +5.47 / -9.56 from the
+  mismatch mean's +2.03 / +2.06 mV shift.
 
 ## fault_circuit did not reach the simulated core
 - Seen: the planted fault patched only cells/wc_oa.spice, while every row simulates wc_core as extracted from
