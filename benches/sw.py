@@ -12,8 +12,8 @@ steps outwards, each step twice the last, until two points bracket the step, the
 Either ends in a bracket of at most BRACKET_MV. The same-die check reads delvto of a probe nfet of the
 bench's own, outside the DUT and last in the deck (so it takes no draw from the DUT), at every point: it
 must lie on one line in the knob, or the mismatch sample changed between points. The points go to one raw
-file a range; weighcorner.swpoint finds the step. Prints sw_st_mv, sw_tf_mv, dist_st_mv, dist_tf_mv and
-cpu_s.
+file a range; weighcorner.swpoint finds the step. search() runs it all (the model bench runs it too). Prints
+sw_st_mv, sw_tf_mv, dist_st_mv, dist_tf_mv and cpu_s.
 
 Range ST's points power up and go straight to range ST's try. The sequencer runs range TF's try first, but
 range ST's switching point does not depend on it: with TF's try before each point (WC_SW_ORDER=sequencer,
@@ -22,12 +22,13 @@ make doc/runs/sw_order.txt) ST's points moved by at most 0.010 mV, one bracket o
 """
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import wcdeck  # noqa: E402
+from weighcorner import swpoint  # noqa: E402
 
 # WC_WAIT_FACTOR (default 1) scales the sequencer's T_W for the design-review run that doubles the decision
 # time (R5); sign-off runs leave it unset.
@@ -231,24 +232,27 @@ def check_same_die(raw_path):
     return residual
 
 
+def search(c):
+    """Both ranges' switching points at this corner and sample: the deck in c["dir"], one ngspice run, the
+    same-die check and the extractor. Returns (Step of range ST, Step of range TF, CPU s); raises
+    wcdeck.BenchError or swpoint.ExtractError. The model bench runs the same search."""
+    path = c["dir"] / "sw.sp"
+    path.write_text(deck(c))
+    _, cpu = wcdeck.run_ngspice(path, c["dir"] / "sw.log")
+    for name in ("sw_st.raw", "sw_tf.raw"):
+        check_same_die(c["dir"] / name)
+    st = swpoint.extract(c["dir"] / "sw_st.raw", c["exp_st"], c["vdd"], RESOLUTION_MV)
+    tf = swpoint.extract(c["dir"] / "sw_tf.raw", c["exp_tf"], c["vdd"], RESOLUTION_MV)
+    return st, tf, cpu
+
+
 def main():
     try:
         c = wcdeck.corner()
-        path = c["dir"] / "sw.sp"
-        path.write_text(deck(c))
-        _, cpu = wcdeck.run_ngspice(path, c["dir"] / "sw.log")
-        for name in ("sw_st.raw", "sw_tf.raw"):
-            check_same_die(c["dir"] / name)
-    except wcdeck.BenchError as e:
+        st, tf, cpu = search(c)
+    except (wcdeck.BenchError, swpoint.ExtractError) as e:
         wcdeck.fail(str(e))
-    proc = subprocess.run([sys.executable, "-m", "weighcorner.swpoint",
-                           str(c["dir"] / "sw_st.raw"), str(c["dir"] / "sw_tf.raw"),
-                           "--exp-st", str(c["exp_st"]), "--exp-tf", str(c["exp_tf"]),
-                           "--vdd", str(c["vdd"]), "--resolution-mv", str(RESOLUTION_MV)],
-                          cwd=wcdeck.ROOT, capture_output=True, text=True)
-    sys.stdout.write(proc.stdout)
-    if proc.returncode != 0:
-        wcdeck.fail(proc.stderr.strip())
+    print("\n".join(swpoint.figures(st, tf)))
     print(f"cpu_s = {cpu:.1f}")
 
 

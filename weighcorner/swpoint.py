@@ -152,6 +152,7 @@ __all__ = [
     "classify",
     "find_step",
     "extract",
+    "figures",
     "main",
 ]
 
@@ -399,6 +400,12 @@ def _fmt(x: float) -> str:
     return "0.000" if s == "-0.000" else s
 
 
+def figures(st: Step, tf: Step) -> list:
+    """The sw bench's figure lines of both ranges' steps."""
+    return [f"sw_st_mv = {_fmt(st.step_mv)}", f"sw_tf_mv = {_fmt(tf.step_mv)}",
+            f"dist_st_mv = {_fmt(st.dist_mv)}", f"dist_tf_mv = {_fmt(tf.dist_mv)}"]
+
+
 def _bit(text: str) -> int:
     if text not in ("0", "1"):
         raise argparse.ArgumentTypeError(f"expected 0 or 1, got {text!r}")
@@ -434,10 +441,7 @@ def main(argv=None) -> int:
     except ExtractError as err:
         print(f"swpoint: error: {err}", file=sys.stderr)
         return 1
-    print(f"sw_st_mv = {_fmt(st.step_mv)}")
-    print(f"sw_tf_mv = {_fmt(tf.step_mv)}")
-    print(f"dist_st_mv = {_fmt(st.dist_mv)}")
-    print(f"dist_tf_mv = {_fmt(tf.dist_mv)}")
+    print("\n".join(figures(st, tf)))
     return 0
 
 
