@@ -193,6 +193,17 @@ def schematic_oa(path=None):
     return oa.name, oa.nets[oa_ports.index("out")]
 
 
+def schematic_oa_nets(path=None):
+    """{port: core net} of the wc_oa instance in the schematic's wc_core (INP, INN, OUT, ... in lower case)."""
+    path = Path(path) if path else ROOT / "cells" / "wc_core.spice"
+    oa_name, _ = schematic_oa(path)
+    subs = subckts(path.read_text())
+    ports = subckts((path.parent / "wc_oa.spice").read_text())["wc_oa"].ports
+    call = next(parse_element(l, set(subs) | {"wc_oa"}) for l in subs["wc_core"].lines
+                if l.lower().split()[0] == oa_name)
+    return dict(zip(ports, call.nets))
+
+
 def is_kit_mos(el, kind):
     return el.kind == "x" and re.fullmatch(rf"sky130_fd_pr__{kind}fet_\w+", el.model or "") is not None
 
@@ -286,3 +297,39 @@ def flat_text(text, core="wc_core", renumber=True):
     if not m:
         raise NetlistError(f"no .subckt {core} block")
     return text[:m.start()] + "\n".join(lines) + text[m.end():]
+
+
+def break_at_oa_input(text, oa_name=None, in_net=None, node="v2_oa", core="wc_core"):
+    """The netlist with wc_core replaced by its flat form in which the OA's side of its non-inverting input
+    (every element with a terminal on in_net and one on a net inside the OA: the input pair and its coupling
+    capacitors) moves onto a new node, added as the core's last port, so that a bench can drive the OA's input
+    from V2 through a source of its own. Returns (text, info): info has "side" (names moved), "pair" (the moved
+    pfets), "n1" (the pair's drain net, the first stage's output), "in_net", "node" and "ports"."""
+    if oa_name is None or in_net is None:
+        nets = schematic_oa_nets()
+        oa_name, in_net = schematic_oa()[0], nets["inp"]
+    ports, elements = flat_core(text, core)
+    if in_net not in ports:
+        raise NetlistError(f"the OA's input net {in_net} is no port of {core} ({' '.join(ports)})")
+    if node in ports or any(node in e.nets for e in elements):
+        raise NetlistError(f"{core} already has a net {node}")
+    inner = f"{oa_name}_"
+    side = [e for e in elements if in_net in e.nets and any(n.startswith(inner) for n in e.nets)]
+    pair = [e for e in side if is_kit_mos(e, "p") and e.nets[1] == in_net]
+    if not pair:
+        raise NetlistError(f"the OA's input pair was not found: no pfet with its gate on {in_net} and a terminal on "
+                           f"a net {inner}* (found {', '.join(e.name for e in side) or 'nothing'})")
+    drains = {n for e in pair for n in (e.nets[0], e.nets[2]) if n != e.nets[3]}
+    if len(drains) != 1:
+        raise NetlistError(f"the OA's input pair has drains on {', '.join(sorted(drains)) or 'no net'}: one net expected")
+    for e in side:
+        e.nets = [node if n == in_net else n for n in e.nets]
+    body = [f".subckt {core} " + " ".join(ports + [node]),
+            "* flat form written by benches/wcnet.py, the OA's non-inverting input on its own port"]
+    body += [e.line() for e in elements] + [f".ends {core}"]
+    m = re.search(rf"^\s*\.subckt\s+{core}\b.*?^\s*\.ends\b[^\n]*$", text, re.I | re.M | re.S)
+    if not m:
+        raise NetlistError(f"no .subckt {core} block")
+    info = {"side": [e.name for e in side], "pair": [e.name for e in pair], "n1": drains.pop(),
+            "in_net": in_net, "node": node, "ports": ports + [node]}
+    return text[:m.start()] + "\n".join(body) + text[m.end():], info
