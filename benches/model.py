@@ -19,8 +19,8 @@ Three ngspice runs, all on wc_core as signoff hands it over (extracted, or the s
      (KLU is off here: it breaks .noise). Device noise is absent from the transient of step 1.
 Groups are found in the netlist (kit transistors with the same nets and size; drain and source either way round,
 as extraction writes them); sizes are each instance's w and l. The OA's groups off its first stage (its bias; in
-a run with every group shifted, tt, they moved Vos by under 1 % of the input pair) and the groups that touch
-neither the loops nor the OA (the release ramp) are taken as S = 0.
+a run with every group shifted, tt, each held under 0.01 % of the variance) and the groups that touch neither the
+loops nor the OA (the release ramp) are taken as S = 0.
 
 Prints sw_err_mv (the worse range's |model - transistors|), miss_ppm (the worse range's predicted
 misclassification), and per range: the model's and the transistors' switching points, h, the OA's offset,
