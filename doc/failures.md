@@ -240,3 +240,27 @@ Each entry names what was run (schematic unless said otherwise) and what was cha
   release ramp 8 x 8 um: 7.47 and 5.41 us; both: 2.63 and 5.22 us, settle at tt 2.49 us. Kept: both. Open: the
   hot tail (a higher falling threshold of the Schmitt buffer, or a pull-down of VOUT once F is negative near
   zero); row start stands in signoff/pending.
+
+## The model: a hump at VOUT = 0, the curves' CPU, and the decision the model does not see
+- Seen: the model bench at tt (extracted core) failed at knob -40 mV with "F's largest value lies at the sweep's
+  end (VOUT 0.0000 V)": below the switching point F's largest value is F(0), the zero state, not the hump.
+  Fix: the hump is the largest local maximum inside the sweep.
+- Seen: the loop curves took 33.8 s of CPU (ten sweeps of 161 points, PD high): under the project's ngspice
+  settings (ngbehavior=hsa) a DC point cost about 17 ms, with dynamic gmin stepping at several points of each
+  sweep, against about 1.5 ms in plain ngspice on the same deck. Shifting all of the OA's groups (about 40) both
+  ways cost 50 to 120 ms an operating point. Fix: curves at 20 mV steps (their humps only place the first point;
+  a Newton step on a 5 mV window ends it), and of the OA only the groups of its first stage, the others taken as
+  S = 0 (in the run with every group, tt, each of them held under 0.01 % of the variance). One model run: 46 to
+  58 s of CPU, sw's search included (the runs below).
+- Seen: `signoff sim signoff/weighcorner.toml model --corner tt,ss,ff,sf,fs -j 3` (extracted core): the model's
+  switching point, the static tangency, lies above the transistors' in every case, in range ST by 1.7 to 3.4 mV
+  at each corner's supply and 2.8 to 4.3 mV at 1.62 V, in range TF by 0.5 to 0.9 mV. Cause: a die whose hump lies
+  a few mV below the OA's level has no high state, but its collapse takes longer than the sequencer's wait, so the
+  decision at T_W still reads it high; range ST's lower loop currents make it slower. sw at tt with four times the
+  wait (WC_WAIT_FACTOR=4) moved to +8.968 / -8.672 mV, within 0.06 / 0.10 mV of the model's +9.025 / -8.568 mV
+  (1.8 V, 25 C). The model has no term for the decision's time. Row model_agree holds (3.36 mV at worst, ss), but at ss the model places range ST's point
+  3.4 mV nearer the slow die than the transistors do, and predicts 674.5 ppm there (stretch row miss_1v62), where
+  sw's mismatch runs give the die about 6.5 sigma (README, ss at 1.62 V).
+- Seen: .noise at the OA's input integrated from 100 kHz to 1 GHz gave 1.39 mV (tt): white noise far above the
+  loops' band. The estimate takes the input density at 1/T_W (0.34 uV/rtHz at tt, flicker lies below about
+  10 kHz) averaged over the wait T_W: 0.06 to 0.08 mV, 0.03 mV on the knob.
