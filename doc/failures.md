@@ -250,8 +250,8 @@ Each entry names what was run (schematic unless said otherwise) and what was cha
   sweep, against about 1.5 ms in plain ngspice on the same deck. Shifting all of the OA's groups (about 40) both
   ways cost 50 to 120 ms an operating point. Fix: curves at 20 mV steps (their humps only place the first point;
   a Newton step on a 5 mV window ends it), and of the OA only the groups of its first stage, the others taken as
-  S = 0 (in the run with every group, tt, each of them held under 0.01 % of the variance). One model run: 46 to
-  58 s of CPU, sw's search included (the runs below).
+  S = 0 (in the run with every group, tt, each of them held under 0.01 % of the variance). One model run: 50 to
+  69 s of CPU, sw's search (18 to 30 s) included (the runs below, at commit 8d14af3).
 - Seen: `signoff sim signoff/weighcorner.toml model --corner tt,ss,ff,sf,fs -j 3` (extracted core): the model's
   switching point, the static tangency, lies above the transistors' in every case, in range ST by 1.7 to 3.4 mV
   at each corner's supply and 2.8 to 4.3 mV at 1.62 V, in range TF by 0.5 to 0.9 mV. Cause: a die whose hump lies
