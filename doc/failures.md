@@ -321,3 +321,16 @@ Each entry names what was run (schematic unless said otherwise) and what was cha
 - Seen: .noise at the OA's input integrated from 100 kHz to 1 GHz gave 1.39 mV (tt): white noise far above the
   loops' band. The estimate takes the input density at 1/T_W (0.34 uV/rtHz at tt, flicker lies below about
   10 kHz) averaged over the wait T_W: 0.06 to 0.08 mV, 0.03 mV on the knob.
+
+## fault_circuit_model barely reached its row
+- Seen: the first planted slip for the model, the OA input pair's unit written W 1.5 for W 15, caught row
+  model_margin at ss with 2.131 sigma on the core of its time; after range ST was re-centred (M2A W 2.56) the
+  same patch on a scratch copy gave 2.995 sigma at ss (`signoff sim signoff/weighcorner.toml model --corner
+  ss`, extracted core): a catch by 0.005 sigma, which any small change of the model could lose.
+- Cause: the pair holds 13 % of the variance; a tenth of its area raises sigma by about a third, and the
+  nearest die at ss has 4.5 sigma.
+- Fix: the planted slip is now one that an analog designer makes and that moves the model's switching point:
+  M2A written W 5.26 for W 2.56 (digits swapped), in the cell and the drawing table. On a scratch copy
+  (`signoff sim signoff/weighcorner.toml model --corner tt,ss,ff --at temp=25`, extracted core) range ST's
+  point moved to -5.29 mV at tt (transistors; the model -4.39 mV) and model_margin read -1.79 at tt, 3.23 at
+  ss and 14.05 at ff; model_agree still held (0.93 mV at worst), so the model follows the slip.
