@@ -73,10 +73,11 @@ def record():
     return head, m.group(1), rows, sw
 
 
-def figures(bench, where_glob="*"):
-    """{where: {name: value}} from the runs of make datasheet (build/datasheet/BENCH/spec/BENCH/WHERE)."""
+def figures(bench, where_glob="*", folder=None):
+    """{where: {name: value}} from the runs of make datasheet (build/datasheet/FOLDER/spec/BENCH/WHERE)."""
+    base = DS / (folder or bench)
     out = {}
-    for d in sorted((DS / bench / "spec" / bench).glob(where_glob)):
+    for d in sorted((base / "spec" / bench).glob(where_glob)):
         logs = [p for p in (d / "command.log", d / "run.log") if p.exists()]
         if not logs:
             raise DatasheetError(f"{d}: no log")
@@ -88,7 +89,7 @@ def figures(bench, where_glob="*"):
                 continue
         out[d.name] = vals
     if not out:
-        raise DatasheetError(f"{DS / bench}: no runs (make datasheet runs them)")
+        raise DatasheetError(f"{base}: no runs (make datasheet runs them)")
     return out
 
 
@@ -256,9 +257,133 @@ def vth_table(vth):
     return "\n".join(out)
 
 
-def model_section():
-    """The model's figures at the corners and its plots; filled from the model bench's runs."""
-    raise DatasheetError("model section: not written yet")
+def corner_order(where):
+    c, t, v = where_key(where)
+    return (CORNERS.index(c), v or 0.0)
+
+
+def model_table(mod, vdd):
+    out = ["| corner, supply | range | model point (mV) | transistors (mV) | model - transistors (mV) | h | "
+           "sigma (mV) | noise estimate (mV) | mean shift (mV) | distance (mV) | margin (sigma) | misread (ppm) |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    need = ("sw_model_{r}_mv", "sw_tr_{r}_mv", "h_{r}", "sigma_{r}_mv", "noise_est_{r}_mv", "dist_{r}_mv",
+            "miss_{r}_ppm", "shift_{r}_mv")
+    for w in sorted(mod, key=corner_order):
+        c, t, v = where_key(w)
+        if v is not None and v == vdd[c]:
+            continue   # the corner's own supply, run twice
+        f = mod[w]
+        for r in ("st", "tf"):
+            keys = [k.format(r=r) for k in need]
+            missing = [k for k in keys if k not in f]
+            if missing:
+                raise DatasheetError(f"model at {w}: no {', '.join(missing)}")
+            sm, st, h, sg, ne, d, ppm, sh = (f[k] for k in keys)
+            out.append(f"| {c}, {v or vdd[c]} V | {r.upper()} | {sm:+.2f} | {st:+.2f} | {sm - st:+.2f} | {h:.2f} | "
+                       f"{sg:.2f} | {ne:.3f} | {sh:+.2f} | {d:+.2f} | {d / sg:.1f} | {ppm:.2g} |")
+    return "\n".join(out)
+
+
+def plot_curves(lim):
+    """V1 and V2 against VOUT (range ST) and F = V2 - V1 (both ranges), the corner's own die (knob 0), open loop."""
+    sys.path.insert(0, str(ROOT))
+    from weighcorner import model
+    vdd = {c["name"]: c["vdd"] for c in lim["corner"]}
+    p = plt()
+    fig, axes = p.subplots(1, 2, figsize=(6.4, 2.8))
+    n = 0
+    for d in sorted((DS / "model" / "spec" / "model").glob("*"), key=lambda d: CORNERS.index(where_key(d.name)[0])):
+        c, t, v = where_key(d.name)
+        if v is not None:
+            continue
+        try:
+            st = model.read_curve(d / "curve_st_2.raw", 0.0)
+            tf = model.read_curve(d / "curve_tf_2.raw", 0.0)
+        except model.ModelError as e:
+            raise DatasheetError(str(e))
+        line, = axes[0].plot(st.vout, st.v2, lw=0.8, label=f"{c}, {vdd[c]} V")
+        axes[0].plot(st.vout, st.v1, lw=0.8, ls="--", color=line.get_color())
+        axes[1].plot(st.vout, 1e3 * (st.v2 - st.v1), lw=0.8, color=line.get_color(), label=f"{c} ST")
+        axes[1].plot(tf.vout, 1e3 * (tf.v2 - tf.v1), lw=0.8, ls=":", color=line.get_color())
+        n += 1
+    if n != len(CORNERS):
+        raise DatasheetError(f"model: curves at {n} of {len(CORNERS)} corners")
+    axes[0].set_xlabel("VOUT (V)")
+    axes[0].set_ylabel("V2 (solid), V1 (dashed) (V); range ST")
+    axes[0].legend(fontsize=7)
+    axes[1].axhline(0, color="0.5", lw=0.5)
+    axes[1].set_xlabel("VOUT (V)")
+    axes[1].set_ylabel("F = V2 - V1 (mV); ST solid, TF dotted")
+    axes[1].set_ylim(-150, 100)
+    fig.tight_layout()
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    fig.savefig(PLOTS / "loop_curves.png")
+
+
+def plot_sw_temp(sw):
+    """Each range's switching point on the knob, less the corner's own die, against temperature."""
+    by = {}
+    for w, f in sw.items():
+        c, t, v = where_key(w)
+        for r in ("st", "tf"):
+            k = f"sw_{r}_mv"
+            if k not in f:
+                raise DatasheetError(f"sw at {w}: no {k}")
+            by.setdefault((c, r), []).append((t, f[k]))
+    p = plt()
+    fig, ax = p.subplots(figsize=(6.4, 2.8))
+    colors = {}
+    for (c, r), pts in sorted(by.items(), key=lambda x: (CORNERS.index(x[0][0]), x[0][1])):
+        pts.sort()
+        t, y = zip(*pts)
+        kw = {"color": colors[c]} if c in colors else {}
+        line, = ax.plot(t, y, marker="o", ms=3, lw=0.8, ls="-" if r == "st" else "--", label=f"{c} {r.upper()}", **kw)
+        colors[c] = line.get_color()
+    ax.axhline(0, color="0.3", lw=0.6)
+    ax.set_xlabel("temperature (C)")
+    ax.set_ylabel("switching point - die (knob mV)")
+    ax.legend(fontsize=7, ncol=3)
+    fig.tight_layout()
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    fig.savefig(PLOTS / "sw_temperature.png")
+    return sorted({where_key(w)[1] for w in sw})
+
+
+def model_section(lim):
+    """The model's figures at the corners and its plots, from make datasheet's model runs."""
+    vdd = {c["name"]: c["vdd"] for c in lim["corner"]}
+    mod = figures("model")
+    corners = {where_key(w)[0] for w in mod}
+    if corners != set(CORNERS):
+        raise DatasheetError(f"model: runs at {sorted(corners)}, not at every corner")
+    plot_curves(lim)
+    return f"""## The model
+
+weighcorner/model.py follows section III of the method's paper in the project's names: from V1 and V2 against
+VOUT (the loops open, VOUT a swept source, the extracted core at the same corner), it finds the roots of
+F = V2 - V1 = Vos and its hump, each range's switching point on the knob (where the hump reaches the OA's
+offset level), the knob sensitivity h (hump mV per knob mV), the sigma from each transistor group's
+sensitivity and the kit's mismatch, a thermal-noise term, and the misread probability of the corner's own
+die. The model bench (`signoff sim signoff/weighcorner.toml model`) also runs the transistors' switching point
+(the sequencer's force, release and decision) on the same core. Runs: `make datasheet` (model bench, every
+corner at its own supply and at 1.62 V, 25 C, extracted core).
+
+![V1, V2 and F against VOUT](plots/loop_curves.png)
+
+V1, V2 and F against VOUT at each corner's own die (knob 0) and supply, 25 C (model bench's open-loop curves,
+extracted core). A range reads high when the hump of F reaches the OA's level (a fraction of a mV): at tt the
+hump of range TF is above it and that of range ST below it.
+
+{model_table(mod, vdd)}
+
+The model's switching point is the static one: a die whose hump lies a few mV below the OA's level has no
+high state but collapses more slowly than the sequencer's wait, so the transistors' point lies 0.5 to 2.1 mV
+lower (doc/failures.md, "The model"). The distance is the corner's die from the model's point with the mean
+shift of the narrow instances in parallel (their thresholds' mean moves with mismatch), on the side that reads
+right; the margin is that distance over sigma (row model_margin asks 3). The noise figure is an estimate from .noise: the OA-input density at
+1/T_W averaged over the wait; ngspice's transient has no device noise. The misread probability is the
+normal tail of the distance over sigma; it says nothing of a die beyond the kit's corners.
+"""
 
 
 def main():
@@ -269,7 +394,8 @@ def main():
     k = wcdeck.seq_counts()
     us = lambda n: f"{n / MHZ:g} us"
     one = k["T_PU"] + len(k["ranges"]) * (1 + k["T_F"] + k["T_W"] + k["T_S"])
-    model_md = model_section()
+    model_md = model_section(lim)
+    temps = plot_sw_temp(figures("sw", folder="swtemp"))
     sha = commit()
     md = f"""# weighcorner datasheet
 
@@ -384,6 +510,16 @@ reads right. The specification asks for 3 at the worse supply.
 VOUT and OUT through a whole measurement as the sequencer runs it, the corner's own die, 25 C, at tt, ss and
 ff (settle bench's transient in `make datasheet`, transistors, extracted core; {n_settle} runs). At tt range
 TF holds high and range ST collapses: code 1.
+
+## Switching points against temperature
+
+![switching points against temperature](plots/sw_temperature.png)
+
+Each range's switching point less the corner's own die, on the knob, at {", ".join(f"{t:g}" for t in temps)} C
+(sw bench, the sequencer's force, release and decision, corner's own supply, transistors, extracted core;
+`make datasheet`; sw's search spans +-40 knob mV, so the plot stops short of -40 and 125 C). Above zero the
+die reads 0 in that range. The points move 0.6 to 0.7 knob mV/K against the die: the code is a reading at the
+tester's 25 C (20 to 30 C in the rows code_tt and code), not a corner reading at any temperature.
 
 ## Layout
 
