@@ -27,5 +27,5 @@ XRN1 REL FB RN1 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.5
 XRN2 RN1 FB RN2 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRN3 RN2 FB RN3 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRN4 RN3 FB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCREL REL VSSA sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 0.13 pF: a ramp of about 0.3 us
+XCREL REL VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF: a ramp of about 0.45 us, no undershoot cold
 .ends wc_core

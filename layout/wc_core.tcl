@@ -68,7 +68,7 @@ set devices {
     rr   RA      1  r  0.35  135   1   SA     VSSA   VSSA   -
     rz   RZ      1  r  0.35  60    1   N1     NZ     VSSA   -
     cc   CC      1  c  15    15    1   NZ     VOUT   -      -
-    cc   CREL    1  c  8     8     1   REL    VSSA   -      -
+    cc   CREL    1  c  10    10    1   REL    VSSA   -      -
     cc   CFF     1  c  9     9     1   V3     VOUT   -      -
     cc   C1      1  c  8     8     1   N1     VSSA   -      -
 }
