@@ -334,3 +334,20 @@ Each entry names what was run (schematic unless said otherwise) and what was cha
   (`signoff sim signoff/weighcorner.toml model --corner tt,ss,ff --at temp=25`, extracted core) range ST's
   point moved to -5.29 mV at tt (transistors; the model -4.39 mV) and model_margin read -1.79 at tt, 3.23 at
   ss and 14.05 at ff; model_agree still held (0.93 mV at worst), so the model follows the slip.
+
+## The cold crossing's stab case collapsed after release
+- Seen: `make doc/runs/crossings.txt` (extracted core; at commits 459eeda and 3a1c941): at ss, -40 C, 1.62 V with
+  nominal resistors and capacitors, stab's die with a 4 mV hump in range ST read VOUT 0.3065 V 30 us after
+  release, so no phase margin was measured; the locked ss corner (passives high) held, 68.9 deg. A scratch rerun
+  with other saved nodes held high at 0.767 V after dipping to 0.661 V with F at -2.6 mV 0.9 us after release.
+- Cause: the release ramp of about 0.3 us (0.13 pF) let VOUT undershoot from the forced level to near the
+  unstable root, which lies close to the upper one when the hump is only 4 mV: a marginal case, not a lost
+  high state.
+- Attempts (stab at that crossing, settle at tt and ss, 25 and 125 C, extracted, scratch copies):
+  release ramp 12 x 12 um (0.29 pF): held, 69.63 deg; start 4.14 us at ss, 125 C; settle at tt, 25 C 3.59 us.
+  Ramp 10 x 10 um (0.2 pF): held, 69.62 deg; start 3.89 us at ss, 125 C; settle at tt, 25 C 3.30 us. sw at tt,
+  1.62 V, 25 C read the same points with 12 x 12 as with 8 x 8 (+5.471 / -9.609 mV).
+- Fix: ramp 10 x 10 um, in the cell and the drawing table. `make doc/runs/crossings.txt` then met every row at
+  every crossing: stab 62.3 to 90.5 deg (69.62 deg at ss, -40 C, 1.62 V), settle and start 1.19 to 3.79 us.
+  The collapse of the typical die in range ST now takes 3.3 us against 1.7 us (settle at tt, 25 C): the softer
+  release starts it nearer the hump, where F is small; the wait T_W is 8 us.
