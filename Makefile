@@ -154,7 +154,7 @@ doc/runs/sens_first_cut.txt: rtl venv
 
 # --- the datasheet: doc/datasheet.md and doc/plots/ from the runs it names -----------------------------
 # doc/runs/signoff_run.txt gathers the figures of the last whole `signoff run signoff/weighcorner.toml` (make test
-# leaves it in build/signoff/weighcorner); make datasheet adds its own short runs (vth, settle, model, sw from 10 to 40 C).
+# leaves it in build/signoff/weighcorner); make datasheet adds its own short runs (vth, settle, model, sw from -40 to 85 C).
 DS_SIM := signoff sim signoff/weighcorner.toml
 doc/runs/signoff_run.txt: venv
 	$(REC) $@ $(PY) tools/harvest.py build/signoff/weighcorner
@@ -163,7 +163,7 @@ datasheet: rtl venv layout
 	$(DS_SIM) vth --corner tt,ss,ff,sf,fs --at temp=25 --out build/datasheet/vth
 	$(DS_SIM) settle --corner tt,ss,ff --at temp=25 -j 3 --out build/datasheet/settle
 	$(DS_SIM) model --corner tt,ss,ff,sf,fs -j 3 --out build/datasheet/model
-	$(DS_SIM) sw --corner tt,ss,ff --samples 0 --at temp=10,20,25,30,40 -j 3 --out build/datasheet/swtemp
+	$(DS_SIM) sw --corner tt,ss,ff --samples 0 --at temp=-40,0,25,50,85 -j 3 --out build/datasheet/swtemp
 	$(PY) tools/datasheet.py
 
 clean:

@@ -44,7 +44,7 @@ import wcnet  # noqa: E402
 from weighcorner import model, swpoint  # noqa: E402
 
 KNOB = "sw_vth0_sky130_fd_pr__nfet_01v8_mc"
-KNOBS_MV = (-40.0, -20.0, 0.0, 20.0, 40.0)   # the hump moves about 2.3 mV a knob mV; sw spans +-40 mV
+KNOBS_MV = (-40.0, -20.0, 0.0, 20.0, 40.0)   # the hump moves about 2.3 mV a knob mV
 V_STEP = 0.02            # V, the curves' step (their humps place the first point; a Newton step at W_STEP ends it)
 HEADROOM = 0.2           # V, the curves end below VDDA
 WINDOW, W_STEP = 0.05, 0.005   # V, the hump again at k0

@@ -36,8 +36,8 @@ WAIT_FACTOR = float(os.environ.get("WC_WAIT_FACTOR", "1"))
 # WC_SW_ORDER=sequencer runs range ST's points after range TF's try, as the sequencer orders them (the
 # design-review run that shows ST's point does not depend on it); sign-off runs leave it unset.
 ORDER = os.environ.get("WC_SW_ORDER", "alone")
-SPAN_MV = 40.0      # the search spans -40 to +40 mV of the knob: ss and ff sit at +-15 mV, and their points lie
-                    # 25 to 28 mV beyond them (range TF at ss, range ST at ff, 25 C, 1.62 and 1.98 V, schematic)
+SPAN_MV = 80.0      # the search spans -80 to +80 mV of the knob: sf's range TF point lies at -36.5 mV, fs's range
+                    # ST point at +32.8 (25 C); twice +-40 keeps the bisection's grid, so one point more a run
 # WC_SW_BRACKET (default 0.16 mV) is the final bracket; the design-review runs that compare two ways of running
 # the points narrow it (0.01 mV); sign-off runs leave it unset.
 BRACKET_MV = float(os.environ.get("WC_SW_BRACKET", "0.16"))

@@ -288,6 +288,11 @@ def plot_curves(lim):
     """V1 and V2 against VOUT (range ST) and F = V2 - V1 (both ranges), the corner's own die (knob 0), open loop."""
     sys.path.insert(0, str(ROOT))
     from weighcorner import model
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    i0 = list(bench.KNOBS_MV).index(0.0)
     vdd = {c["name"]: c["vdd"] for c in lim["corner"]}
     p = plt()
     fig, axes = p.subplots(1, 2, figsize=(6.4, 2.8))
@@ -297,8 +302,8 @@ def plot_curves(lim):
         if v is not None:
             continue
         try:
-            st = model.read_curve(d / "curve_st_2.raw", 0.0)
-            tf = model.read_curve(d / "curve_tf_2.raw", 0.0)
+            st = model.read_curve(d / f"curve_st_{i0}.raw", 0.0)
+            tf = model.read_curve(d / f"curve_tf_{i0}.raw", 0.0)
         except model.ModelError as e:
             raise DatasheetError(str(e))
         line, = axes[0].plot(st.vout, st.v2, lw=0.8, label=f"{c}, {vdd[c]} V")
@@ -517,7 +522,7 @@ TF holds high and range ST collapses: code 1.
 
 Each range's switching point less the corner's own die, on the knob, at {", ".join(f"{t:g}" for t in temps)} C
 (sw bench, the sequencer's force, release and decision, corner's own supply, transistors, extracted core;
-`make datasheet`; sw's search spans +-40 knob mV, so the plot stops short of -40 and 125 C). Above zero the
+`make datasheet`; sw's search spans +-80 knob mV, so the plot stops short of 125 C). Above zero the
 die reads 0 in that range. The points move 0.6 to 0.7 knob mV/K against the die: the code is a reading at the
 tester's 25 C (20 to 30 C in the rows code_tt and code), not a corner reading at any temperature.
 

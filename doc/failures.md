@@ -329,11 +329,20 @@ Each entry names what was run (schematic unless said otherwise) and what was cha
   ss`, extracted core): a catch by 0.005 sigma, which any small change of the model could lose.
 - Cause: the pair holds 13 % of the variance; a tenth of its area raises sigma by about a third, and the
   nearest die at ss has 4.5 sigma.
-- Fix: the planted slip is now one that an analog designer makes and that moves the model's switching point:
-  M2A written W 5.26 for W 2.56 (digits swapped), in the cell and the drawing table. On a scratch copy
-  (`signoff sim signoff/weighcorner.toml model --corner tt,ss,ff --at temp=25`, extracted core) range ST's
-  point moved to -5.29 mV at tt (transistors; the model -4.39 mV) and model_margin read -1.79 at tt, 3.23 at
-  ss and 14.05 at ff; model_agree still held (0.93 mV at worst), so the model follows the slip.
+- Fix, first try: M2A written W 5.26 for W 2.56 (digits swapped), in the cell and the drawing table. On a
+  scratch copy (`signoff sim signoff/weighcorner.toml model --corner tt,ss,ff --at temp=25`, extracted core)
+  model_margin read -1.79 at tt; but the whole `.ci/run` (clean clone of commit 0d9077a) did not count it
+  caught: the slip also moved range TF's point at sf to -41.3 mV, outside sw's search (+-40 knob mV), and the
+  run that errs left the row unjudged.
+- Cause, second: sw's span left sf's range TF point (-36.5 mV) 3.5 mV from its edge. sw now spans +-80 mV:
+  the bisection keeps its grid (80 / 2^9 = 160 / 2^10 mV), so one point more a run and the same figures (sw at
+  sf, 25 C: ST -20.764, TF -36.484 mV before and after). The model's curves were not widened: at +80 knob mV
+  and 1.62 V F's upper root passes the sweep's end, and at -80 mV at fs F has no hump.
+- Fix: the planted slip is M2B written W 2.72 for W 4.72 (a wrong digit), which moves range TF's point towards
+  the slow die, inside every search. On a scratch copy (`signoff sim signoff/weighcorner.toml model --corner
+  tt,ss,ff,sf,fs -j 4`, extracted core) range TF's point at tt moved to -4.14 mV (transistors) and
+  model_margin read 1.14 at tt, 4.50 at ss and above 11 elsewhere; model_agree held (1.32 mV at worst), and
+  every run gave its figures.
 
 ## The cold crossing's stab case collapsed after release
 - Seen: `make doc/runs/crossings.txt` (extracted core; at commits 459eeda and 3a1c941): at ss, -40 C, 1.62 V with
