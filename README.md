@@ -84,7 +84,7 @@ and for SoC integrators:
 |---|---|---|---|
 | SLOW_ST | bit | 0 | die slower than range ST's point (slow die) |
 | SLOW_TF | bit | 0 | die slower than range TF's point (typical or slow die) |
-| T_COLLAPSE | realtime | 2.49 us | release to OUT low (row settle, tt, 25 C, extracted core) |
+| T_COLLAPSE | realtime | 3.30 us | release to OUT low (row settle, tt, 25 C, extracted core) |
 | FORCE_FAILS | bit | 0 | FORCE does not lift VOUT |
 | N_LATE | int | 0 | the first N_LATE collapsing releases after PD falls take T_LATE |
 | T_LATE | realtime | 8.25 us | between wc_seq's two samples at its default counts |
