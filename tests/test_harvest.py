@@ -11,7 +11,7 @@ import harvest  # noqa: E402
 VALUES = "row,where,value,unit,netlist\nidd_active,tt temp=27 vdd=1.8,45.9013,uA,schematic\n"
 
 
-def make_run(tmp_path, values=VALUES, verdict="SIGNOFF OPEN", samples=((1, 7.0, -8.0), (2, 9.0, -6.0))):
+def make_run(tmp_path, values=VALUES, verdict="OPEN", samples=((1, 7.0, -8.0), (2, 9.0, -6.0))):
     run = tmp_path / "run"
     (run / "spec").mkdir(parents=True)
     (run / "report.json").write_text(json.dumps({"verdict": verdict}))

@@ -28,9 +28,9 @@ def verdict(run):
     except (OSError, ValueError) as e:
         raise HarvestError(f"{path}: {e}")
     v = report.get("verdict") if isinstance(report, dict) else None
-    if not isinstance(v, str) or not v.startswith("SIGNOFF"):
-        raise HarvestError(f"{path}: no verdict")
-    return v
+    if v not in ("PASS", "OPEN", "FAIL"):
+        raise HarvestError(f"{path}: no verdict (PASS, OPEN or FAIL)")
+    return f"SIGNOFF {v}"
 
 
 def rows(run):
