@@ -352,7 +352,8 @@ schematic; rows V1 onwards say schematic or extracted.
    * - X5
      - minor
      - The settle budget no longer closes with margin once the soft release's ramp is added.
-     - The release ramp is 0.13 pF (about 0.3 us) and the Miller capacitor 0.45 pF: settle 2.49 us at worst
-       (tt, 25 C, extracted). Row start misses at ss, 125 C (5.22 us): below about 0.4 V VOUT creeps to the
-       Schmitt buffer's falling threshold; pending with three attempts (doc/failures.md).
-     - rows settle, start (.ci/run on commit 6204cf2).
+     - The release ramp is 0.2 pF (10 x 10 um, about 0.45 us; 0.13 pF let VOUT undershoot past the unstable
+       root at ss, -40 C with nominal passives) and the Miller capacitor 0.45 pF; the Schmitt buffer's
+       falling threshold was raised above the slow tail of a hot collapse. settle 3.30 us at worst (tt,
+       25 C), start 3.89 us (ss, 125 C), extracted (doc/failures.md).
+     - rows settle, start (.ci/run on commit 77cbfd4); make doc/runs/crossings.txt.

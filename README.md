@@ -105,16 +105,13 @@ run takes about 2.3 CPU-minutes (104 s on 2 cores).
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 6204cf2 with an empty HOME (the whole
-`signoff run` of both configurations; 19 minutes on 8 cores, 114 CPU-minutes) unless the row names another run;
-`.ci/run` on a clean clone of commit fffe020 (the same circuits and benches) printed the same figures and
-verdicts in 19 minutes, 126 CPU-minutes, with recorded runs sharing the machine, and so did `.ci/run` on a clean
-clone of commit 92ef317 (18 minutes, 123 CPU-minutes).
-wc_core, the drawn core, is simulated from its extraction in every row (signoff's notes list only wc_forcer,
-wc_schmitt and the kit's standard cells as simulated from their SPICE; its table still labels the rows "on the
-schematic", as those two blocks are not drawn). Rows that the specification marks "transistors" are judged on the
-same netlists. Verdicts: signoff/wc_core.toml SIGNOFF PASS; signoff/weighcorner.toml SIGNOFF OPEN (not signed
-off: every item that failed stands in signoff/pending).
+Every figure below comes from `.ci/run` on a clean clone of commit 77cbfd4 with an empty HOME (the whole
+`signoff run` of both configurations; 24 minutes on 8 cores, 153 CPU-minutes: 149.8 user and 3.1 system, printed by .ci/run) unless the row names another run. wc_core, the drawn core, is
+simulated from its extraction in every row (signoff's notes list only wc_forcer, wc_schmitt and the kit's
+standard cells as simulated from their SPICE; its table still labels the rows "on the schematic", as those
+blocks are not drawn). Rows that the specification marks "transistors" are judged on the same netlists; rows
+marked model are the Python model's, and the seq and flow rows are logic. Verdicts: signoff/wc_core.toml
+SIGNOFF PASS; signoff/weighcorner.toml SIGNOFF PASS. signoff/pending is empty.
 
 | row | figure | limit | result | where (worst) |
 |---|---|---|---|---|
@@ -122,45 +119,68 @@ off: every item that failed stands in signoff/pending).
 | main | code.ok | 1 | met: 1 | every corner, 25 C, 1.62 and 1.98 V |
 | code_tt | code.ok | 1 | met: 1 | tt, 20 and 30 C, both supplies |
 | code | code.ok | 1 | met: 1 | every corner, 20 and 30 C, both supplies |
-| margin_st | sw.dist_st_mv, mean - 3 sigma | >= 0 mV | met: 2.49 mV | ss, 1.98 V, 30 samples |
-| margin_tf | sw.dist_tf_mv, mean - 3 sigma | >= 0 mV | met: 3.28 mV | tt, 1.98 V, 30 samples |
-| settle | settle.t_us | <= 5 us | met: 2.49 us | tt, 25 C |
-| pm | stab.pm_deg | >= 50 deg | met: 68.9 deg | ss |
-| pm (wc_core.toml) | stab.pm_deg | >= 50 deg | met: 68.9 deg | ss; wc_core alone, extracted |
-| start | settle.t_us | <= 5 us | not met: 5.22 us | ss, 125 C (pending, three attempts) |
-| no_false_high | noforce.out_peak_pct | <= 10 % | met: 0.0125 % | fs, 25 C |
+| margin_st | sw.dist_st_mv, mean - 3 sigma | >= 0 mV | met: 2.66 mV | ss, 1.98 V, 30 samples |
+| margin_tf | sw.dist_tf_mv, mean - 3 sigma | >= 0 mV | met: 2.95 mV | tt, 1.98 V, 30 samples |
+| settle | settle.t_us | <= 5 us | met: 3.30 us | tt, 25 C |
+| pm | stab.pm_deg | >= 50 deg | met: 69.0 deg | ss |
+| pm (wc_core.toml) | stab.pm_deg | >= 50 deg | met: 69.0 deg | ss; wc_core alone, extracted |
+| start | settle.t_us | <= 5 us | met: 3.89 us | ss, 125 C |
+| no_false_high | noforce.out_peak_pct | <= 10 % | met: 0.0119 % | tt, -40 C |
 | idd_active | idd.active_ua | <= 50 uA | met: 45.9 uA | tt, 1.8 V, 27 C |
-| idd_pd | idd.pd_na | <= 200 nA | met: 12.1 nA | ff, 1.98 V, 125 C |
+| idd_pd | idd.pd_na | <= 200 nA | met: 11.7 nA | ff, 1.98 V, 125 C |
 | code_1v5 (stretch) | code.ok | 1 | met: 1 | every corner, 1.5 V, 20 and 30 C |
-| model_agree, miss_1v62 (stretch) | model.* | | not built yet | |
-| seq_bench, seq_reset, seq_derate, seq_route, slack rows | seq.*, flow.* | | not built yet | |
+| model_agree | model.sw_err_mv | <= 5 mV | met: 1.76 mV | fs, 25 C (model) |
+| miss_1v62 (stretch) | model.miss_ppm | <= 100 ppm | met: 3.37 ppm | ss, 1.62 V (model) |
+| model_margin (project) | model.margin_sigma | >= 3 | met: 4.50 | ss (model) |
+| seq_bench | seq.failures | 0 | met: 0 | Icarus, logic |
+| seq_reset | seq.unknown_outputs | 0 | met: 0 | Icarus, logic |
+| seq_route | flow.route_violations | 0 | met: 0 | ORFS sky130hd, logic |
+| seq_derate | flow.derate_pct | >= 5 % | met: 5 % | logic |
+| seq_setup_slow | flow setup slack | >= 0 ns | met: 13.09 ns | slow Liberty, max RC, 5 % derate |
+| seq_hold_slow | flow hold slack | >= 0 ns | met: 0.680 ns | slow Liberty, max RC, 5 % derate |
+| seq_setup_fast | flow setup slack | >= 0 ns | met: 15.28 ns | fast Liberty, min RC, 5 % derate |
+| seq_hold_fast | flow hold slack | >= 0 ns | met: 0.207 ns | fast Liberty, min RC, 5 % derate |
 | DRC, LVS, extraction of wc_core | | 0 errors, match | met | signoff/wc_core.toml |
 | fault_layout | LVS | caught | met | signoff/wc_core.toml |
-| fault_circuit | start | caught | pending | row start misses without the fault |
+| fault_circuit | start | caught | met (caught) | signoff/weighcorner.toml |
+| fault_logic | seq_bench | caught | met (caught) | signoff/weighcorner.toml |
+| fault_circuit_model | model_margin | caught | met (caught) | signoff/weighcorner.toml |
 
 The switching points, from the same run's sw bench (30 mismatch samples a point, extracted core, knob mV):
 
 | corner, supply | range ST mean | range ST sigma | range TF mean | range TF sigma |
 |---|---|---|---|---|
-| tt, 1.62 V | +7.33 | 1.20 | -7.08 | 1.23 |
-| tt, 1.98 V | +9.00 | 1.22 | -6.98 | 1.23 |
-| ss, 1.62 V | -7.62 | 1.17 | -23.17 | 1.25 |
-| ss, 1.98 V | -6.15 | 1.22 | -23.05 | 1.24 |
-| ff, 1.62 V | +22.76 | 1.11 | +8.80 | 1.23 |
-| ff, 1.98 V | +25.07 | 1.27 | +9.24 | 1.81 |
+| tt, 1.62 V | +7.84 | 1.39 | -7.27 | 1.41 |
+| tt, 1.98 V | +8.39 | 1.40 | -7.21 | 1.42 |
+| ss, 1.62 V | -7.41 | 1.40 | -23.37 | 1.41 |
+| ss, 1.98 V | -6.94 | 1.43 | -23.30 | 1.44 |
+| ff, 1.62 V | +23.40 | 1.38 | +8.66 | 1.40 |
+| ff, 1.98 V | +23.96 | 1.39 | +8.73 | 1.41 |
 
 At ss and ff the points are taken in the corner's own model section relative to its die, so the windows are
-those of the narrow devices (design review X2). Targets of the design that are not rows: sigma <= 1.6 mV (met
-but at ff, 1.98 V in range TF, 1.81 mV); centring at tt, 1.62 V within 0.5 mV of the window's middle (met: -0.17
-and +0.42 mV, doc/runs/centre.txt); supply shift <= 0.5 mV (range ST +1.67 mV, not met; range TF +0.10 mV).
+those of the narrow devices (design review X2). Targets of the design that are not rows: sigma <= 1.6 mV (met:
+1.44 mV at worst); centring at tt, 1.62 V within 0.5 mV of the window's middle (met: +0.18 and +0.03 mV with the
+release ramp of 8 x 8 um, doc/runs/centre.txt at commit 459eeda; not run again since); supply shift <= 0.5 mV
+(range ST +0.55 mV at tt, not met; range TF +0.06 mV). The release ramp of 10 x 10 um raised the sigma from
+1.22 / 1.24 mV (doc/runs/centre.txt) to 1.39 / 1.41 mV at tt, 1.62 V, with the same samples (doc/failures.md).
 
-Recorded runs (make targets, outputs in doc/runs/, each naming its command and commit): the sensitivity tables of
-the first cut (doc/runs/sens_first_cut.txt: root sum 3.52 / 3.56 mV, the OA's mirror and pair 79 % of the
-variance, schematic) and of this core (doc/runs/sens.txt, schematic: root sum 1.37 / 1.26 mV against a 30-sample sigma of 1.53 / 1.50 mV; M1 and M4 73 to 75 % of the variance, the OA's pair 14 %, its mirror 4 to 5 %; the sum of g S over the nfets -0.97 / -0.93); the centring (doc/runs/centre.txt, extracted:
-mean less nominal +2.03 / +2.06 mV); the drift (doc/runs/r1_drift.txt, extracted, 1.62 V, 20 to 30 C: 0.64 / 0.59 mV/K at tt, 0.69 / 0.61 at ss, 0.69 / 0.59 at ff, ranges ST / TF); the crossings (doc/runs/crossings.txt, extracted: settle and start 1.76 to 4.84 us but 5.21 us at fs, 125 C, 1.62 V; stab 69.8 to 90.2 deg, but at ss, -40 C, 1.62 V with nominal passives its 4 mV die collapsed; both in signoff/pending; noforce on 30 samples at each crossing at most 0.0114 %);
-noforce on 30 mismatch samples at sf, -40 C (doc/runs/noforce_mismatch.txt: at most 0.0129 %); the order of sw's tries (doc/runs/sw_order.txt).
-One sw run takes 17 to 28 s of CPU on the extracted core (the same CI run), one code run about 61 s (code at tt,
-1.62 V, 25 C, timed by /usr/bin/time while recorded runs shared the machine).
+The model (weighcorner/model.py, bench model; figures per corner and supply in doc/datasheet.md): the model's
+switching point lies 0.4 to 2.1 mV above the transistors' (it is the static point; the transistors' decision at
+T_W reads a slowly collapsing die high); h 2.27 to 2.35 hump mV per knob mV; sigma 1.29 to 1.32 mV, of which
+the noise estimate (.noise, an estimate) is 0.03 mV; the nearest die, range ST at ss, lies 4.5 model sigma away.
+
+Recorded runs (make targets, outputs in doc/runs/, each naming its command and commit): the sensitivity tables
+of the first cut (doc/runs/sens_first_cut.txt: root sum 3.52 / 3.56 mV, the OA's mirror and pair 79 % of the
+variance, schematic) and of the core before the Schmitt and range-ST changes (doc/runs/sens.txt, schematic: root
+sum 1.37 / 1.26 mV against a 30-sample sigma of 1.53 / 1.50 mV; M1 and M4 73 to 75 % of the variance, the OA's
+pair 14 %, its mirror 4 to 5 %); the centring (doc/runs/centre.txt, extracted, commit 459eeda: mean less
+nominal +2.21 / +2.14 mV); the drift (doc/runs/r1_drift.txt, extracted, 1.62 V, 20 to 30 C, commit 459eeda:
+0.66 / 0.59 mV/K at tt, 0.66 / 0.61 at ss, 0.64 / 0.59 at ff, ranges ST / TF); the crossings
+(doc/runs/crossings.txt, extracted, at the release ramp of 10 x 10 um: settle and start 1.19 to 3.79 us, stab 62.3
+to 90.5 deg, every row met; noforce on 30 samples at each crossing at most 0.0103 %); noforce on 30 mismatch
+samples at sf, -40 C (doc/runs/noforce_mismatch.txt: at most 0.0123 %); the order of sw's tries
+(doc/runs/sw_order.txt). CPU: one sw run 15.5 to 33.9 s of CPU on the extracted core (the same CI run), one code run 56 s (code at tt, 1.62 V, 25 C, timed by /usr/bin/time while make datasheet shared the machine); one model run 47 to 67 s (sw's search included); one flow run about 2.3
+CPU-minutes.
 
 ## Tools it needs
 
@@ -204,22 +224,22 @@ command and commit, failures too):
 - layout/wc_core.tcl: the Magic script that draws wc_core from the kit's device generators (make layout).
 - rtl/: wc_seq.sv (the sequencer; every time a count parameter) and wc_seq_cosim.sv (its d_cosim wrapper).
 - benches/: ngspice decks (code, noforce, idd, vth, loopop) and command benches (sw, stab, stab_core, settle,
-  sens, collapse), with their shared pieces (wcdeck, wchump, wcnet, wc_drivers.spice).
-- weighcorner/swpoint.py: the switching-point extractor (product code), with tests in tests/.
+  sens, collapse, model, seq, flow), with their shared pieces (wcdeck, wchump, wcnet, wc_drivers.spice).
+- weighcorner/: swpoint.py (the switching-point extractor) and model.py (the switching-point model), product
+  code, with tests in tests/.
+- rtl/wc_analog.sv: the behavioural view of the analog macro; tests/rtl/: the sequencer's self-checking bench.
+- flow/: the sequencer's ORFS configuration and constraints.
 - signoff/: the configurations, the locked limits (a copy of the lock) and the pending list.
-- tools/: record.sh (the recorded runs), records.toml (their crossing corners), centre.py, geomcheck.py.
+- tools/: record.sh (the recorded runs), records.toml (their crossing corners), centre.py, geomcheck.py,
+  harvest.py and datasheet.py (make datasheet).
 - tests/faults/: the planted faults (patches that signoff applies to a copy).
-- doc/: the design review table, the design failures met, the plan changes, the recorded runs and the layout
-  picture.
+- doc/: the datasheet and its plots, the design review table, the design failures met, the plan changes, the
+  recorded runs and the layout picture.
 
-## Code table and tester procedure (draft)
+## Datasheet
 
-| code | bit ST | bit TF | die |
-|---|---|---|---|
-| 0 | 0 | 0 | fast (ff, fs) |
-| 1 | 0 | 1 | typical (tt) |
-| 2 | 1 | 1 | slow (ss, sf) |
-| invalid | 1 | 0 | inconsistent reading: repeat |
+doc/datasheet.md (made by `make datasheet` from the runs it names; do not edit by hand): what the monitor is
+and how it decides, the pin and code tables, the tester procedure, the electrical table with each figure's
+source, the margin in sigma per range and corner, the model's figures, and plots of the loop curves, the
+switching points against temperature, a force and release, and the layout.
 
-At 25 C and any supply from 1.62 to 1.98 V: hold rst_n high, raise start for at least two clock cycles, wait
-for busy to fall (about 21 us at 50 MHz; at most T_MAX = 40 us), read code with valid, or invalid.

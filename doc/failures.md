@@ -360,3 +360,8 @@ Each entry names what was run (schematic unless said otherwise) and what was cha
   every crossing: stab 62.3 to 90.5 deg (69.62 deg at ss, -40 C, 1.62 V), settle and start 1.19 to 3.79 us.
   The collapse of the typical die in range ST now takes 3.3 us against 1.7 us (settle at tt, 25 C): the softer
   release starts it nearer the hump, where F is small; the wait T_W is 8 us.
+- Side effect: the whole `.ci/run` of commit 0d9077a (extracted core, 30 mismatch samples, the same seeds)
+  gave a sigma of 1.39 / 1.41 mV for ranges ST / TF at tt, 1.62 V, against 1.22 / 1.24 mV with the 8 x 8 ramp
+  (doc/runs/centre.txt, commit 459eeda), and 1.38 to 1.44 mV at every corner and supply: the slower release
+  lets a die near its point decide later, where its collapse time varies more with the samples' devices.
+  margin_st 2.66 mV and margin_tf 2.95 mV at worst still hold; the design target of 1.6 mV holds.
