@@ -351,7 +351,8 @@ def plot_sw_temp(sw):
     fig.tight_layout()
     PLOTS.mkdir(parents=True, exist_ok=True)
     fig.savefig(PLOTS / "sw_temperature.png")
-    return sorted({where_key(w)[1] for w in sw})
+    slopes = [np.polyfit(*zip(*pts), 1)[0] for pts in by.values()]
+    return sorted({where_key(w)[1] for w in sw}), min(slopes), max(slopes)
 
 
 def model_section(lim):
@@ -391,16 +392,38 @@ normal tail of the distance over sigma; it says nothing of a die beyond the kit'
 """
 
 
+def run_on(head):
+    """'run on DATE at commit SHA' from the record's header."""
+    for line in head:
+        m = re.match(r"run on (\S+) at commit (\w+)", line)
+        if m:
+            return f"run on {m.group(1)} at commit {m.group(2)}"
+    raise DatasheetError(f"{RECORD}: no 'run on DATE at commit SHA' line")
+
+
+def seq_limits():
+    """TRIES and T_MAX, the sequencer's retry count and time-out, from rtl/wc_seq.sv's parameter defaults."""
+    text = (ROOT / "rtl" / "wc_seq.sv").read_text()
+    out = {}
+    for name in ("TRIES", "T_MAX"):
+        m = re.search(rf"parameter\s+int\s+unsigned\s+{name}\s*=\s*(\d+)\s*[,)]", text)
+        if not m:
+            raise SystemExit(f"rtl/wc_seq.sv: no parameter {name} = <count>")
+        out[name] = int(m.group(1))
+    return out
+
+
 def main():
     lim, pend = limits(), pending()
     head, verdict, rows, sw = record()
     vth = figures("vth")
     n_settle = plot_force_release(lim)
     k = wcdeck.seq_counts()
+    k.update(seq_limits())
     us = lambda n: f"{n / MHZ:g} us"
     one = k["T_PU"] + len(k["ranges"]) * (1 + k["T_F"] + k["T_W"] + k["T_S"])
     model_md = model_section(lim)
-    temps = plot_sw_temp(figures("sw", folder="swtemp"))
+    temps, drift_lo, drift_hi = plot_sw_temp(figures("sw", folder="swtemp"))
     sha = commit()
     md = f"""# weighcorner datasheet
 
@@ -490,8 +513,9 @@ threshold alone: sf (slow NMOS, fast PMOS) reads slow and fs reads fast.
 
 ## Electrical characteristics
 
-Figures of `signoff run signoff/weighcorner.toml` (the whole sign-off; verdict: {verdict}), gathered by
-tools/harvest.py into doc/runs/signoff_run.txt: {head[0]}; {head[1] if len(head) > 1 else ''}. The corners
+Figures of `signoff run signoff/weighcorner.toml` (the whole sign-off, {run_on(head)}; verdict: {verdict}),
+gathered by tools/harvest.py into doc/runs/signoff_run.txt. signoff's own table labels the transistor rows
+"schematic", as wc_forcer and wc_schmitt are simulated from their SPICE; wc_core is its extraction. The corners
 are those of the locked limits: tt (1.8 V, 25 C), ss (1.62 V, -40 C, resistors and capacitors high), ff
 (1.98 V, 125 C, low), sf and fs (1.8 V, 25 C); a row's "at" moves supply and temperature. Only SIGNOFF PASS
 is signed off; a pending row stands in signoff/pending with its reason.
@@ -523,7 +547,8 @@ TF holds high and range ST collapses: code 1.
 Each range's switching point less the corner's own die, on the knob, at {", ".join(f"{t:g}" for t in temps)} C
 (sw bench, the sequencer's force, release and decision, corner's own supply, transistors, extracted core;
 `make datasheet`; sw's search spans +-80 knob mV, so the plot stops short of 125 C). Above zero the
-die reads 0 in that range. The points move 0.6 to 0.7 knob mV/K against the die: the code is a reading at the
+die reads 0 in that range. The points move {drift_lo:.2f} to {drift_hi:.2f} knob mV/K against the die (a line
+fitted to each range and corner): the code is a reading at the
 tester's 25 C (20 to 30 C in the rows code_tt and code), not a corner reading at any temperature.
 
 ## Layout
