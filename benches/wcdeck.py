@@ -86,16 +86,17 @@ CLK = 20e-9          # wc_seq's clock, 50 MHz (architecture, "Sequence")
 SEQ_PARAMS = ("T_PU", "T_F", "T_W", "T_S")
 
 
-def seq_counts(path=None):
+def seq_counts(path=None, extra=()):
     """The sequencer's counts (clock cycles) from the parameter defaults of rtl/wc_seq.sv, and its range
-    order (RANGE_LIST, step 0 first): {"T_PU": 100, ..., "ranges": [0, 1]}."""
+    order (RANGE_LIST, step 0 first): {"T_PU": 100, ..., "ranges": [0, 1]}; extra names more parameters
+    to read (the datasheet's TRIES and T_MAX)."""
     path = Path(path) if path else ROOT / "rtl" / "wc_seq.sv"
     try:
         text = path.read_text()
     except OSError as e:
         raise BenchError(f"cannot read the sequencer's counts: {e}")
     out = {}
-    for name in SEQ_PARAMS + ("N_RANGES",):
+    for name in SEQ_PARAMS + ("N_RANGES",) + tuple(extra):
         m = re.search(rf"parameter\s+int\s+unsigned\s+{name}\s*=\s*(\d+)\s*[,)]", text)
         if not m:
             raise BenchError(f"{path}: no parameter {name} = <count>")

@@ -33,8 +33,11 @@ class DatasheetError(RuntimeError):
 # ---- inputs ---------------------------------------------------------------------------------------------
 
 def commit():
-    return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                          text=True).stdout.strip() or "unknown"
+    """HEAD, and whether the tree differs from it (the datasheet's own outputs aside)."""
+    git = lambda *a: subprocess.run(["git", *a], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    sha = git("rev-parse", "--short", "HEAD") or "unknown"
+    dirty = git("status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/datasheet.md", ":!doc/plots")
+    return f"{sha} with uncommitted changes" if dirty else sha
 
 
 def limits():
@@ -284,7 +287,7 @@ def model_table(mod, vdd):
     return "\n".join(out)
 
 
-def plot_curves(lim):
+def plot_curves(vdd):
     """V1 and V2 against VOUT (range ST) and F = V2 - V1 (both ranges), the corner's own die (knob 0), open loop."""
     sys.path.insert(0, str(ROOT))
     from weighcorner import model
@@ -293,7 +296,6 @@ def plot_curves(lim):
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
     i0 = list(bench.KNOBS_MV).index(0.0)
-    vdd = {c["name"]: c["vdd"] for c in lim["corner"]}
     p = plt()
     fig, axes = p.subplots(1, 2, figsize=(6.4, 2.8))
     n = 0
@@ -362,7 +364,7 @@ def model_section(lim):
     corners = {where_key(w)[0] for w in mod}
     if corners != set(CORNERS):
         raise DatasheetError(f"model: runs at {sorted(corners)}, not at every corner")
-    plot_curves(lim)
+    plot_curves(vdd)
     return f"""## The model
 
 weighcorner/model.py follows section III of the method's paper in the project's names: from V1 and V2 against
@@ -401,25 +403,15 @@ def run_on(head):
     raise DatasheetError(f"{RECORD}: no 'run on DATE at commit SHA' line")
 
 
-def seq_limits():
-    """TRIES and T_MAX, the sequencer's retry count and time-out, from rtl/wc_seq.sv's parameter defaults."""
-    text = (ROOT / "rtl" / "wc_seq.sv").read_text()
-    out = {}
-    for name in ("TRIES", "T_MAX"):
-        m = re.search(rf"parameter\s+int\s+unsigned\s+{name}\s*=\s*(\d+)\s*[,)]", text)
-        if not m:
-            raise SystemExit(f"rtl/wc_seq.sv: no parameter {name} = <count>")
-        out[name] = int(m.group(1))
-    return out
-
-
 def main():
     lim, pend = limits(), pending()
     head, verdict, rows, sw = record()
     vth = figures("vth")
     n_settle = plot_force_release(lim)
-    k = wcdeck.seq_counts()
-    k.update(seq_limits())
+    try:
+        k = wcdeck.seq_counts(extra=("TRIES", "T_MAX"))
+    except wcdeck.BenchError as e:
+        raise DatasheetError(str(e))
     us = lambda n: f"{n / MHZ:g} us"
     one = k["T_PU"] + len(k["ranges"]) * (1 + k["T_F"] + k["T_W"] + k["T_S"])
     model_md = model_section(lim)
@@ -548,8 +540,8 @@ Each range's switching point less the corner's own die, on the knob, at {", ".jo
 (sw bench, the sequencer's force, release and decision, corner's own supply, transistors, extracted core;
 `make datasheet`; sw's search spans +-80 knob mV, so the plot stops short of 125 C). Above zero the
 die reads 0 in that range. The points move {drift_lo:.2f} to {drift_hi:.2f} knob mV/K against the die (a line
-fitted to each range and corner): the code is a reading at the
-tester's 25 C (20 to 30 C in the rows code_tt and code), not a corner reading at any temperature.
+fitted to each range and corner): the code is a reading at the tester's 25 C (20 to 30 C in the rows code_tt and
+code), not a corner reading at any temperature.
 
 ## Layout
 
