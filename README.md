@@ -107,9 +107,10 @@ run takes about 2.3 CPU-minutes (104 s on 2 cores).
 
 Every figure below comes from `.ci/run` on a clean clone of commit 77cbfd4 with an empty HOME (the whole
 `signoff run` of both configurations; 24 minutes on 8 cores, 153 CPU-minutes: 149.8 user and 3.1 system, printed by .ci/run) unless the row names another run.
-`.ci/run` on a clean clone of commit 76eb417 (the datasheet's generator changed, no circuit or bench) gave the
-same figures, row by row, and both verdicts SIGNOFF PASS in 18.6 minutes on 8 cores, 116.6 CPU-minutes (114.2 user,
-2.5 system; the machine otherwise idle). wc_core, the drawn core, is
+`.ci/run` on clean clones of commits 76eb417 and eeeb4df (the datasheet's generator changed, and wcdeck.seq_counts
+reads more names on request; no circuit or bench figure) gave the same figures, row by row, and both verdicts
+SIGNOFF PASS: 18.6 minutes on 8 cores and 116.6 CPU-minutes (114.2 user, 2.5 system), then 20.4 minutes and
+130.0 CPU-minutes (127.4 user, 2.6 system), the machine otherwise idle both times. wc_core, the drawn core, is
 simulated from its extraction in every row (signoff's notes list only wc_forcer, wc_schmitt and the kit's
 standard cells as simulated from their SPICE; its table still labels the rows "on the schematic", as those
 blocks are not drawn). Rows that the specification marks "transistors" are judged on the same netlists; rows
