@@ -114,6 +114,15 @@ doc/runs/sw_order.txt: rtl venv layout
 doc/runs/r11_sign.txt: rtl venv layout
 	$(REC) $@ $(SIM) sw --corner tt --samples 0 --at vdd=1.8 --at temp=25
 
+# The seq bench on a copy whose behavioural view is that of $(VIEW_SLIP), with its default times as time literals
+# that Icarus 13 reads as 0: the bench's check of the view's own collapse times must fail there.
+VIEW_SLIP := 35a0e6a
+doc/runs/seq_view_slip.txt:
+	rm -rf build/view_slip && mkdir -p build/view_slip
+	git archive HEAD | tar -x -C build/view_slip
+	git show $(VIEW_SLIP):rtl/wc_analog.sv > build/view_slip/rtl/wc_analog.sv
+	cd build/view_slip && $(REC) $(CURDIR)/$@ python3 benches/seq.py --strict
+
 # --- recorded runs of tools/records.toml (the project's configuration with crossing corners and a
 # --- mismatch row for noforce): make records
 RSIM := signoff sim tools/records.toml

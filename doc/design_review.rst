@@ -357,3 +357,8 @@ schematic; rows V1 onwards say schematic or extracted.
        falling threshold was raised above the slow tail of a hot collapse. settle 3.30 us at worst (tt,
        25 C), start 3.89 us (ss, 125 C), extracted (doc/failures.md).
      - rows settle, start (.ci/run on commit 77cbfd4); make doc/runs/crossings.txt.
+   * - Y1
+     - minor
+     - The behavioural view's default T_COLLAPSE and T_LATE read 0 in Icarus 13: OUT fell at release.
+     - Defaults as reals in the view's 1 ns unit.
+     - bench seq (row seq_bench): two views at their defaults, release to OUT low.

@@ -13,14 +13,15 @@ module wc_analog #(
     // the die against each range's switching point (1: slower, OUT stays high in that range)
     parameter bit SLOW_ST = 1'b0,                // range ST (RANGE = 1): 1 for a slow die
     parameter bit SLOW_TF = 1'b0,                // range TF (RANGE = 0): 1 for a typical or slow die
+    // Times are reals in this file's unit, 1 ns: Icarus 13 reads a time literal here as 0.
     // release to OUT low: row settle's 3.30 us (tt, 25 C, extracted core); 3.89 us at ss, 125 C
-    parameter realtime T_COLLAPSE = 3.30us,
+    parameter realtime T_COLLAPSE = 3300.0,
     parameter bit FORCE_FAILS = 1'b0,            // a dead forcer: FORCE does not lift VOUT
     // A die near its switching point collapses late, and by a time that varies from release to
     // release: the first N_LATE releases after PD falls that collapse take T_LATE (default: between
     // wc_seq's two samples at its default counts, 8.0 and 8.5 us after release).
     parameter int unsigned N_LATE = 0,
-    parameter realtime T_LATE = 8.25us
+    parameter realtime T_LATE = 8250.0
 ) (
     output logic OUT,
     input  logic PD,

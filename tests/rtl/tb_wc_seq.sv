@@ -3,7 +3,9 @@
 // One sequencer and one model a case (a die, a macro fault or a short T_MAX), on one clock and one
 // reset. It counts the checks made, the failures (checks and the protocol monitors), and unknown
 // outputs: the clock edges, from the first assertion of reset on, at which a sequencer has an
-// output at x or z, summed over the sequencers. Its last line is the summary that benches/seq.py reads:
+// output at x or z, summed over the sequencers. Two more models, with the view's own default times and
+// driven directly, are held to its documented release-to-OUT-low times, T_COLLAPSE and T_LATE.
+// Its last line is the summary that benches/seq.py reads:
 //   seq_tb summary: checks=N failures=N unknown_outputs=N
 // Past MAX_CYCLES clock cycles it stops with $fatal and no summary.
 `timescale 1ns / 1ps
@@ -119,6 +121,45 @@ module tb_wc_seq;
   always @(posedge clk) begin
     cyc++;
     if (cyc > MAX_CYCLES) $fatal(1, "seq_tb: cycle limit %0d reached, no summary", MAX_CYCLES);
+  end
+
+  // ---- the view's own collapse times (wc_analog's defaults, no override)
+  localparam realtime DOC_T_COLLAPSE = 3.30us, DOC_T_LATE = 8.25us;  // the view's parameter table
+  localparam realtime T_TOL = 1ns;
+  logic v_pd = 1'b1, v_hold = 1'b1, v_force = 1'b0, v_rng = 1'b1;  // range ST, SLOW_ST 0: collapses
+  logic [1:0] v_out;
+  realtime t_fall[2];
+  bit view_done = 1'b0;
+  wc_analog u_view0 (.OUT(v_out[0]), .PD(v_pd), .HOLD(v_hold), .FORCE(v_force), .RANGE(v_rng));
+  wc_analog #(.N_LATE(1)) u_view1 (
+      .OUT(v_out[1]), .PD(v_pd), .HOLD(v_hold), .FORCE(v_force), .RANGE(v_rng));
+  always @(negedge v_out[0]) t_fall[0] = $realtime;
+  always @(negedge v_out[1]) t_fall[1] = $realtime;
+
+  task automatic check_fall(input int k, input realtime t_rel, input realtime t_doc, input string what);
+    check(t_fall[k] >= t_rel && t_fall[k] - t_rel >= t_doc - T_TOL && t_fall[k] - t_rel <= t_doc + T_TOL,
+          $sformatf("view's defaults, %s: release to OUT low %.3f us, documented %.3f us", what,
+                    (t_fall[k] - t_rel) / 1us, t_doc / 1us));
+  endtask
+
+  // two releases: N_LATE 1 takes T_LATE at its first collapse only
+  initial begin : view
+    realtime t_rel;
+    #1us v_pd = 1'b0;
+    #1us v_hold = 1'b0;
+    for (int r = 0; r < 2; r++) begin
+      #1us v_force = 1'b1;
+      #500ns check(v_out === 2'b11, $sformatf("view's defaults: OUT high while forced (%b)", v_out));
+      t_fall[0] = -1.0;
+      t_fall[1] = -1.0;
+      v_force = 1'b0;
+      t_rel = $realtime;
+      #12us;
+      check_fall(0, t_rel, DOC_T_COLLAPSE, $sformatf("N_LATE 0, release %0d", r + 1));
+      check_fall(1, t_rel, r == 0 ? DOC_T_LATE : DOC_T_COLLAPSE,
+                 $sformatf("N_LATE 1, release %0d", r + 1));
+    end
+    view_done = 1'b1;
   end
 
   // ---- stimulus and checks
@@ -272,6 +313,7 @@ module tb_wc_seq;
     measure(SLOW);
     expect_result(SLOW, 2, ONE_PASS, "TS", "slow die after the resets");
 
+    wait (view_done);
     $display("seq_tb summary: checks=%0d failures=%0d unknown_outputs=%0d", n_checks, n_fail,
              n_unknown);
     $finish;

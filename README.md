@@ -89,12 +89,17 @@ and for SoC integrators:
 | N_LATE | int | 0 | the first N_LATE collapsing releases after PD falls take T_LATE |
 | T_LATE | realtime | 8.25 us | between wc_seq's two samples at its default counts |
 
+T_COLLAPSE and T_LATE are reals in the view's time unit, 1 ns: an override is a number of ns, whatever the
+time unit of the module that gives it (3.30us written in a module of unit 1 ps is 3300000.0 there, 3.3 ms here).
+
 ## The sequencer as logic
 
 The bench seq (`signoff sim signoff/weighcorner.toml seq`, or `make seq-test`) runs tests/rtl/tb_wc_seq.sv in
 Icarus: one sequencer and one behavioural macro for each case: each code, an inconsistent reading, a failed
 force, unsettled readings, T_MAX in each range, held and repeated starts, and reset in four phases, with
-per-cycle checks of the outputs' order. It prints `failures` and `unknown_outputs` (x or z on any output at any
+per-cycle checks of the outputs' order. Two more behavioural macros, with their default times and driven by
+the bench, are held to the release-to-OUT-low times of the table above (T_COLLAPSE; T_LATE at N_LATE 1's first
+collapse). It prints `failures` and `unknown_outputs` (x or z on any output at any
 clock edge after reset is first asserted).
 
 The bench flow (benches/flow.py, `make flow`) takes rtl/wc_seq.sv through the kit's stock OpenROAD flow (ORFS,
@@ -221,6 +226,7 @@ command and commit, failures too):
 | `make review-runs` | the design review's runs (R1 to R11) |
 | `make flat-check` | sw, stab and settle on the schematic and on an extraction-like flat wc_core |
 | `make layout-png` | doc/wc_core_layout.png |
+| `make doc/runs/seq_view_slip.txt` | the seq bench on a copy with the behavioural view's default times as time literals, which Icarus 13 reads as 0 (its check of the view's times must fail) |
 
 ## Layout of the repository
 

@@ -278,6 +278,21 @@ Each entry names what was run (schematic unless said otherwise) and what was cha
   test), but the first sample taken from the first synchroniser flop instead of the second only moves the
   sample one cycle, and the bench cannot tell it apart.
 
+## Behavioural view: its default collapse times read 0 in Icarus
+- Seen: rtl/wc_analog.sv with its own defaults, forced for 0.5 us in range ST and released, dropped OUT at the
+  release itself, 0 us against T_COLLAPSE 3.30 us, and with N_LATE 1 also 0 us against T_LATE 8.25 us
+  (Icarus 13.0). From an instance, `.T_COLLAPSE(3.30us)` gave the right times.
+- Cause: the defaults were time literals (3.30us, 8.25us) in the parameter port list, which Icarus 13.0
+  evaluates as 0 there; in the module's body, or as plain reals, they read right. The seq bench overrode T_LATE
+  and kept T_COLLAPSE at its default, and every collapse still came before wc_seq's samples, so no check could
+  tell 0 from 3.30 us.
+- Check added first: the seq bench drives two more views with their default times (N_LATE 0 and 1) and holds
+  release to OUT low to 3.30 us, and to 8.25 us at N_LATE 1's first collapse (1 ns tolerance). On the old view
+  it counted 4 failures, each reading 0.000 us (`make doc/runs/seq_view_slip.txt`, which runs the bench on a copy
+  with that view).
+- Fix: the defaults written as reals in the view's unit, 1 ns (3300.0, 8250.0). `python3 benches/seq.py
+  --strict`: 161 checks, 0 failures, 0 unknown outputs. No circuit changed.
+
 ## Flow: the kit's hot slow view is not the slowest at 1.60 V
 - Seen: the first flow runs repaired and timed the slow corner at ss 100 C 1.60 V (routed wc_seq, max RC, 5 %
   derate). Timing the same routed design with the other slow views gave worst setup 13.08 ns at ss -40 C
