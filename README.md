@@ -115,7 +115,13 @@ Every figure below comes from `.ci/run` on a clean clone of commit 77cbfd4 with 
 `.ci/run` on clean clones of commits 76eb417 and eeeb4df (the datasheet's generator changed, and wcdeck.seq_counts
 reads more names on request; no circuit or bench figure) gave the same figures, row by row, and both verdicts
 SIGNOFF PASS: 18.6 minutes on 8 cores and 116.6 CPU-minutes (114.2 user, 2.5 system), then 20.4 minutes and
-130.0 CPU-minutes (127.4 user, 2.6 system), the machine otherwise idle both times. wc_core, the drawn core, is
+130.0 CPU-minutes (127.4 user, 2.6 system), the machine otherwise idle both times. `.ci/run` on a clean clone of
+commit e106a08 (the behavioural view's default times, the seq bench's check of them, the words of row
+idd_active; no circuit or analog bench changed) gave the same figures row by row (tools/harvest.py against
+doc/runs/signoff_run.txt, cpu_s aside) and both verdicts SIGNOFF PASS, but took 48.8 minutes on 8 cores and
+325.8 CPU-minutes (321.6 user, 4.2 system), over the project's budget of 200: on that machine one sw run (tt,
+1.62 V, 25 C, alone on an idle machine) took 28.3 CPU-s against 18.6 in the run of 77cbfd4, and the seq bench
+2.6 s against 2.3 s before its new check. wc_core, the drawn core, is
 simulated from its extraction in every row (signoff's notes list only wc_forcer, wc_schmitt and the kit's
 standard cells as simulated from their SPICE; its table still labels the rows "on the schematic", as those
 blocks are not drawn). Rows that the specification marks "transistors" are judged on the same netlists; rows
