@@ -137,7 +137,7 @@ module tb_wc_seq;
   always @(negedge v_out[1]) t_fall[1] = $realtime;
 
   task automatic check_fall(input int k, input realtime t_rel, input realtime t_doc, input string what);
-    check(t_fall[k] >= t_rel && t_fall[k] - t_rel >= t_doc - T_TOL && t_fall[k] - t_rel <= t_doc + T_TOL,
+    check(t_fall[k] - t_rel >= t_doc - T_TOL && t_fall[k] - t_rel <= t_doc + T_TOL,
           $sformatf("view's defaults, %s: release to OUT low %.3f us, documented %.3f us", what,
                     (t_fall[k] - t_rel) / 1us, t_doc / 1us));
   endtask

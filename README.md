@@ -99,8 +99,8 @@ Icarus: one sequencer and one behavioural macro for each case: each code, an inc
 force, unsettled readings, T_MAX in each range, held and repeated starts, and reset in four phases, with
 per-cycle checks of the outputs' order. Two more behavioural macros, with their default times and driven by
 the bench, are held to the release-to-OUT-low times of the table above (T_COLLAPSE; T_LATE at N_LATE 1's first
-collapse). It prints `failures` and `unknown_outputs` (x or z on any output at any
-clock edge after reset is first asserted).
+collapse). It prints `failures` and `unknown_outputs` (x or z on any output at any clock edge after reset is
+first asserted).
 
 The bench flow (benches/flow.py, `make flow`) takes rtl/wc_seq.sv through the kit's stock OpenROAD flow (ORFS,
 sky130hd, 50 MHz, die 90 x 90 um, repaired at ss -40 C 1.60 V and ff -40 C 1.95 V: near 1.6 V the kit's cells
