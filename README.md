@@ -119,7 +119,9 @@ SIGNOFF PASS: 18.6 minutes on 8 cores and 116.6 CPU-minutes (114.2 user, 2.5 sys
 commit e106a08 (the behavioural view's default times, the seq bench's check of them, the words of row
 idd_active; no circuit or analog bench changed) gave the same figures row by row (tools/harvest.py against
 doc/runs/signoff_run.txt, cpu_s aside) and both verdicts SIGNOFF PASS, but took 48.8 minutes on 8 cores and
-325.8 CPU-minutes (321.6 user, 4.2 system), over the project's budget of 200: on that machine one sw run (tt,
+325.8 CPU-minutes (321.6 user, 4.2 system), over the project's budget of 200; `.ci/run` on a fresh clone of
+4c6dd01 (the same check written shorter) gave the same again in 41.5 minutes and 266.1 CPU-minutes (262.4 user,
+3.7 system), also over it. On that machine one sw run (tt,
 1.62 V, 25 C, alone on an idle machine) took 28.3 CPU-s against 18.6 in the run of 77cbfd4, and the seq bench
 2.6 s against 2.3 s before its new check. wc_core, the drawn core, is
 simulated from its extraction in every row (signoff's notes list only wc_forcer, wc_schmitt and the kit's
